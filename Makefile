@@ -1,0 +1,56 @@
+CORNER ?= tt_1v20_27c
+SEED ?= 7
+CONFIG := signoff/cowrie.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all build sim mc test pytest signoff layout drc lvs pex model sndr-sweep datasheet clean
+
+all: build
+
+build: build/rtl/cowrie_decoder.vvp
+
+build/rtl/cowrie_decoder.vvp: rtl/cowrie_decoder.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+sim: build
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+	signoff sim $(CONFIG) tone --corner $(CORNER)
+	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+mc:
+	signoff sim $(CONFIG) offset --corner tt_1v20_27c --samples 30 --seed $(SEED)
+
+test: build pytest signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+# only OPEN and PASS let CI through
+signoff: build
+	@for config in $(CONFIGS); do \
+	    signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
+	    verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	    case "$$verdict" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) echo "$$config: $$verdict"; exit 1 ;; \
+	    esac; \
+	done
+
+layout drc lvs pex:
+	@echo "make $@: the core is not drawn yet (pending: layout of cowrie_opamp and cowrie_comparator)"; exit 1
+
+model:
+	@echo "make model: the real-number model is not built yet (pending: cowrie:spec:sndr and the model_agreement rows)"; exit 1
+
+sndr-sweep:
+	@echo "make sndr-sweep: needs the model, which is not built yet (pending: cowrie:spec:sndr)"; exit 1
+
+datasheet:
+	@echo "make datasheet: not built yet (pending: datasheet)"; exit 1
+
+clean:
+	rm -rf build

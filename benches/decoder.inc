@@ -1,0 +1,20 @@
+* cowrie_decoder in Icarus through d_cosim, clocked at 256 MHz
+* reset held low for the first 100 ns
+vreset reset_source 0 pwl(0 0 100n 0 100.2n {vdd})
+rreset reset_source rst_n 1k
+creset rst_n 0 5f
+
+* the clock stays digital, so its edges add no analog time points
+aclock 0 clk clock_256m
+.model clock_256m d_osc cntl_array=[-1 1] freq_array=[256e6 256e6] duty_cycle=0.5 init_phase=0
++ rise_delay=50p fall_delay=50p
+
+* one threshold at mid-supply, so no unknown level reaches the synchronizer
+abridge [mod rst_n] [mod_logic rst_n_logic] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+
+adecoder [clk rst_n_logic mod_logic]
++ [code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid over]
++ decoder
+.model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cowrie_decoder.vvp"]
++ delay=100p queue_size=4096

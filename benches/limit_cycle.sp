@@ -1,0 +1,24 @@
+cowrie limit cycle at zero input
+vsupply vdda 0 {vdd}
+.include benches/sources.inc
+.include spice/cowrie_integrator.spice
+.include spice/cowrie_modulator.spice
+
+* zero input through 1 kOhm a side
+vinp_source inp_source 0 0.35
+vinn_source inn_source 0 0.35
+rinp inp_source vinp 1k
+rinn inn_source vinn 1k
+
+xmod vdda 0 vinp vinn vrefp vrefn vcm mod modb cowrie_modulator
+* decoder synchronizer input
+cload mod 0 5f
+.ic v(xmod.xcmp.a)=0.6 v(xmod.xcmp.b)=0.1
+
+.control
+option method=gear reltol=1e-4
+save v(mod) i(vsupply)
+tran 5n 30u
+wrdata limit_cycle.txt v(mod) i(vsupply)
+.endc
+.end

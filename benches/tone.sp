@@ -1,0 +1,27 @@
+cowrie channel, 1 kHz at -1 dBFS through the modulator and the decoder
+vsupply vdda 0 {vdd}
+.include benches/sources.inc
+.include spice/cowrie_integrator.spice
+.include spice/cowrie_modulator.spice
+
+* 0.891 of the 300 mV full scale
+vdiff diff 0 sin(0 0.2673 1k)
+einp inp_source 0 vol='0.35 + v(diff)/2'
+einn inn_source 0 vol='0.35 - v(diff)/2'
+rinp inp_source vinp 1k
+rinn inn_source vinn 1k
+
+xmod vdda 0 vinp vinn vrefp vrefn vcm mod modb cowrie_modulator
+.ic v(xmod.xcmp.a)=0.6 v(xmod.xcmp.b)=0.1
+.include benches/decoder.inc
+
+.control
+option method=gear reltol=1e-4
+* the A devices here are digital, so the default trtol of the analog benches is kept
+set xtrtol=7
+save v(diff)
+esave valid over code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+tran 5n 3000u
+eprint valid over code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 > tone_codes.txt
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements on cowrie testbench waveforms and decoder codes."""

@@ -1,0 +1,72 @@
+from typing import NamedTuple
+
+import numpy as np
+from scipy.signal import windows
+
+# blackman-harris main lobe half width is 4 bins, plus one bin of guard
+LOBE_BINS = 5
+
+
+class SineFit(NamedTuple):
+    amplitude: float
+    phase: float
+    offset: float
+    residual: np.ndarray
+
+    @property
+    def sinad_db(self):
+        """Signal to noise and distortion from the fit residual."""
+        rms = np.sqrt(np.mean(self.residual**2))
+        return float(20 * np.log10(self.amplitude / np.sqrt(2) / rms))
+
+
+def sine_fit(time, values, frequency):
+    """Least-squares fit of amplitude * cos(2 pi f t + phase) + offset at a known frequency."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise ValueError("time and values must be 1-D arrays of equal length")
+    if time.size < 7:
+        raise ValueError(f"{time.size} points, need at least 7 for a three-parameter fit")
+
+    angle = 2 * np.pi * frequency * time
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(time)])
+    (cosine, sine, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ (cosine, sine, offset)
+    return SineFit(float(np.hypot(cosine, sine)), float(np.arctan2(-sine, cosine)), float(offset), residual)
+
+
+def sndr_db(samples, sample_rate, frequency=None, band=(20.0, None)):
+    """SNDR of a uniformly sampled tone from a Blackman-Harris windowed FFT."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 16 * LOBE_BINS:
+        raise ValueError(f"need a 1-D record of at least {16 * LOBE_BINS} samples")
+    count = samples.size
+
+    # remove the mean first so the large code offset does not leak through the sidelobes
+    window = windows.blackmanharris(count, sym=False)
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    power[1 : (count + 1) // 2] *= 2
+    bins = np.fft.rfftfreq(count, 1 / sample_rate)
+
+    # signal bin
+    if frequency is None:
+        peak = LOBE_BINS + 1 + int(np.argmax(power[LOBE_BINS + 1 :]))
+    else:
+        centre = int(round(frequency * count / sample_rate))
+        low = max(centre - LOBE_BINS, 0)
+        peak = low + int(np.argmax(power[low : centre + LOBE_BINS + 1]))
+    if peak <= 2 * LOBE_BINS:
+        raise ValueError(f"tone at bin {peak} is too close to DC")
+    lobe = slice(peak - LOBE_BINS, peak + LOBE_BINS + 1)
+    signal = power[lobe].sum()
+
+    # noise and distortion in band
+    low, high = band
+    high = sample_rate / 2 if high is None else high
+    in_band = (bins >= low) & (bins <= high)
+    in_band[: LOBE_BINS + 1] = False
+    in_band[lobe] = False
+    if not in_band.any():
+        raise ValueError(f"no noise bins between {low:.6g} Hz and {high:.6g} Hz")
+    return float(10 * np.log10(signal / power[in_band].sum()))

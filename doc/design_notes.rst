@@ -1,0 +1,117 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut of the channel was built, with its cause and the fix
+that was taken. Figures come from schematic runs in ngspice at the corner named.
+
+Kit and simulator
+-----------------
+
+Wide single-finger devices lose their current
+   An ``sg13_lv_pmos`` of one finger stops scaling with width above about 12 um (at tt, 24 um gave
+   the current of 12 um and 48 um gave a fifth of it). Every device wider than 10 um is drawn with
+   fingers (``ng``), so that each finger stays at or below 10 um.
+
+The modulator can rest at its balanced operating point
+   With a maximum step of 20 ns the transient started from an operating point where the comparator
+   sits at its metastable midpoint, and the loop never began to oscillate. Benches that start from
+   an operating point set ``.ic`` on the two comparator load nodes, which stands for the noise that
+   starts a real loop. The start-up bench uses no ``.ic``, because the supply ramp has to start the
+   loop by itself.
+
+Kit resistors in ngspice
+   ``rhigh`` keeps its temperature coefficient in ngspice. A 200 kOhm resistor read 215.1 kOhm at
+   0 C, 202.2 kOhm at 27 C and 176.7 kOhm at 85 C, an average of -2234 ppm/K. In ``.noise`` the
+   same resistor gives 4kTR exactly (57.9 nV/rtHz at 202 kOhm).
+
+Op-amp
+------
+
+Operating point latched at the rail
+   A 1 GH inductor straight across each integrating capacitor let the summing nodes follow the
+   output common mode, and the operating point settled with the input pair cut off and both outputs
+   at VDDA. The inductor in the noise and stability testbenches is returned to the differential
+   output around VCM instead.
+
+CMFB loop cannot be broken at the op-amp pins
+   The CMFB senses the outputs inside ``cowrie_opamp``, so a Tian break at its pins leaves that loop
+   closed. The CMFB loop gain is read as H/(1 - H) from the response H of the output common mode to
+   VCM. In a scratch copy with a true internal break the two agreed within 1 degree.
+
+Output common mode drifted at ss_1v14_0c
+   The output common mode moved 30 mV with 10 dB of peaking in the CM response, because the tail sat
+   at the edge of saturation and the fixed first-stage loads overran its current. The first stage
+   now has a low-density bias of its own and a replica input device in its reference branch, so the
+   fixed loads track the tail.
+
+Short input devices cost headroom
+   The PMOS needs a larger source-gate voltage at short L (0.62 V at 60u/1u against 0.53 V at 20u/3u
+   at ss_1v14_0c). The input pair is 40u/1.5u in four fingers.
+
+DC gain near 62 to 64 dB
+   The kit's NMOS has an intrinsic gain of 25 to 50 that barely improves with L. The fixed loads run
+   in moderate inversion, which gives about a third less output conductance than weak inversion.
+
+Phase margin of 52 degrees at the fast corners
+   The gate capacitance of a wide second-stage NMOS loaded the first-stage outputs. A 4u/1u device
+   raised the fast-corner margins to 60 degrees or more.
+
+Comparator
+----------
+
+Hysteresis stuck at the weak-inversion floor
+   With an 8u/0.5u input pair the hysteresis barely moved with the tail current (128 mV at a 6 uA
+   tail, 122 mV with twice the width), because in weak inversion it is set by the W ratio and the
+   thermal voltage alone and no longer follows the replica current. The pair was made narrow
+   (2.25u/0.5u) so that its overdrive sets the hysteresis.
+
+Tail headroom
+   A strongly inverted pair at a 0.35 V common mode leaves little voltage across the tail at
+   ss_1v14_0c. The pair's bulk is tied to its common source, which removes the body effect and left
+   0.28 V across the tail at that corner.
+
+Limit-cycle frequency above 3.5 MHz at ff_1v26_85c
+   With a 3u/0.5u pair the limit cycle ran at 1.75 MHz at ss_1v14_0c and 3.63 MHz at ff_1v26_85c.
+   The spread (2.07) fits the limit's 2.33, but the centre was high, because the pair sits in
+   moderate inversion and its hysteresis grows only as the 0.26 power of the replica current instead
+   of the square root. Narrowing the pair to 2.25u/0.5u raised the hysteresis and centred the range.
+
+Decoder in the transistor runs
+------------------------------
+
+KLU and the event-driven decoder
+   With the KLU solver, runs that hold the decoder stopped with "timestep too small" at a step of
+   6.25e-21 s (after 21 us with gear, after 166 us and 296 us with trapezoidal integration). The
+   same deck without KLU ran through. No transient bench uses KLU.
+
+Trapezoidal integration at the reference pins
+   Trapezoidal integration was about 30% faster than gear at equal duty-cycle accuracy, but it
+   stopped with "timestep too small" at the reference node (startup at ff_1v26_85c) and in the
+   channel run at 367 us. Every transient bench uses gear with reltol = 1e-4.
+
+XSPICE lowers trtol
+   Any A device makes ngspice cut trtol from 7 to 1 for the whole circuit, which added 25% more time
+   points to a 20 us slice. The A devices in these benches are digital (clock, bridge and the
+   decoder), so the decoder benches set ``xtrtol`` back to 7, the value of the analog benches.
+
+Dropped clock edges
+   If one analog step holds more clock events than the d_cosim queue, d_cosim drops input events
+   without a message. With the default queue of 128 and 2 us steps the decoder gave no code in
+   520 us. The queue holds 4096 events, enough for analog steps up to 8 us.
+
+Unknown level from the bridge
+   An adc_bridge with a band between its two thresholds passes X into the synchronizer, and every
+   code bit came out unknown. The bridge has one threshold at VDDA/2.
+
+Clock-locked modulator frequency
+   When the modulator period is a simple ratio of the clock period only a few sampling phases
+   occur, and a steady input reads a few codes off (6 codes at 25% duty with 9 phases, in the
+   decoder's own Icarus check). This belongs to the measurement, not the logic, and a noiseless
+   transistor run can show it at any level.
+
+Bias
+----
+
+Replica resistor length
+   The replica resistor was first drawn 141 um long, which is 208.6 kOhm in ngspice against the
+   integrator's 200 kOhm. It now uses the integrator's own unit (w = 1 um, l = 135.2 um).

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work began, by reviewers who had no part in it
+and who were given only the requirements and the plan. They worked concrete cases through it by hand
+and with a behavioural model of an ideal modulator. A second review of the plan, also by reading,
+added two cases (14 and 15 below). Every case that held was fixed in the plan unless its line says
+otherwise, and no limit was eased.
+
+The last column gives the state of the covering test in the first cut of the channel. Its figures
+come from schematic runs of the CI run named in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 1
+     - At -1 dBFS and 1 kHz an edge-aligned window starts up to one modulator period after its tick,
+       and that period is 4.9 times the zero-input period at the signal peak. The window centre
+       moves with the signal, which gave 57.8 dB at 1.93 MHz in the behavioural model.
+     - serious
+     - The decoder counts each tick-to-edge delay D and moves each code to the nominal instant by
+       first-order interpolation between neighbouring codes, at one frame of latency.
+     - model SNDR row, the tone bench, the SNDR sweep
+     - tone: TONE_STATE. Model and sweep not built yet.
+   * - 2
+     - A constant-gm comparator tail over-corrects the temperature, so the limit cycle spreads from
+       1.58 to 3.92 MHz over the corners.
+     - serious
+     - The comparator tail is a replica of the feedback current, (VREFP - VREFN)/R in rhigh.
+       Corners ss_1v14_85c and ff_1v26_0c were added.
+     - limit_cycle and startup frequency at five corners
+     - LC_STATE
+   * - 3
+     - The 1 kOhm source adds to the transistor input path only, so a model with one R reads +50%
+       about 0.35% of full scale low at ff_1v26_85c.
+     - serious
+     - The model holds the input-path and feedback-path resistances apart.
+     - model agreement rows
+     - not built yet (model)
+   * - 4
+     - Windows closed on falling edges change no code beyond quantisation, so that planted logic
+       fault catches nothing.
+     - serious
+     - The decoder bench compares N_high, N_total, D, CODE and OVER bit-exactly with a recount, and
+       the logic fault becomes a frame counter that wraps at 32,001.
+     - decoder_tb, logic fault
+     - not built yet (decoder_tb). N_high, N_total and D are held in named registers.
+   * - 5
+     - PMOS flicker noise in the kit is about four times the plan's estimate, so a pair sized for
+       offset alone gives 45 to 50 uVrms at 85 C.
+     - moderate
+     - Input devices of about 60 um2 (40u/1.5u in four fingers).
+     - noise at five corners
+     - NOISE_STATE
+   * - 6
+     - A channel run of 5 levels in 1.25 ms closes 8 windows, and one level's only window spans a
+       step.
+     - moderate
+     - Two lead-in frames, steps at mid-frame, 1.4 ms, and only windows wholly inside a level are
+       scored.
+     - channel
+     - CHANNEL_STATE
+   * - 7
+     - A gate in series with each input resistor varies its Ron with the signal, and short DAC gates
+       fail to pass 0.5 V at ss_1v14_0c.
+     - moderate
+     - No switch in the input path. DAC NMOS at L = 0.5 um, 7 um wide, about 750 Ohm at 0.5 V at
+       ss_1v14_0c.
+     - dc_steps, DC Ron sweep of the DAC
+     - DC_STATE. The Ron sweep was run once outside CI (748 Ohm at 0.5 V, ss_1v14_0c).
+   * - 8
+     - A window opened by a time-out tick is not edge-aligned, so the first code after an
+       over-range is 0.32% off with no flag.
+     - moderate
+     - After a time-out OVER is asserted with a clamped code at every tick until an edge comes, and
+       the next window opens only on a rising edge.
+     - decoder_tb over-range case
+     - built in the decoder, not yet tested (decoder_tb)
+   * - 9
+     - The stability bench has no DC path around the integrator, and its loop gain crosses 0 dB
+       twice.
+     - moderate
+     - A 1 GH inductor across each capacitor, returned around VCM, and the margin is read at the
+       one falling crossing above 1 MHz. The bench fails when there is not exactly one.
+     - stability
+     - STAB_STATE
+   * - 10
+     - With a W ratio of 2 the comparator needs 220 mV of overdrive, and at ss_1v14_0c its tail
+       keeps 0.12 V against the 0.15 V it needs.
+     - moderate
+     - W ratio 3, and the input pair's bulk tied to its common source, which left 0.28 V across
+       the tail at ss_1v14_0c.
+     - comparator DC sweep in the crossing runs
+     - run once outside CI at ss_1v14_0c. The crossing runs are not done yet.
+   * - 11
+     - If the 256 MHz clock edges become analog breakpoints, the tone takes about 60 minutes.
+     - moderate
+     - The clock is a digital source and adds no analog time point. A 20 us slice was timed with and
+       without the decoder.
+     - the CPU record in the README, the CI wall time
+     - recorded in the README
+   * - 12
+     - A tone record of 16 frames scores about 14 codes, which spreads SINAD by about 1.9 dB.
+     - moderate
+     - 20 or more scored codes in 3 ms.
+     - tone
+     - 20 codes scored
+   * - 13
+     - The plan's own CPU table adds to about 80 CPU-minutes before layout and faults.
+     - minor
+     - Benches run side by side on 8 cores, and the wall time is recorded.
+     - CI wall time
+     - recorded in the README
+   * - 14
+     - Input steady at +98% of full scale, then zero just after a window closes, gives a corrected
+       code of 8235, which wraps to 43 in 13 bits with OVER low.
+     - serious
+     - The corrected code is computed with two more bits and saturated to 0 and 8191.
+     - decoder_tb steps near full scale in both directions
+     - built in the decoder, not yet tested (decoder_tb)
+   * - 15
+     - A supply ramp of 20 us injects enough current through the bias nodes to start the
+       constant-gm cell even if its start-up branch is too weak, so the start-up rows cannot show
+       that the cell starts by itself.
+     - moderate
+     - The bias cell alone is run with a 10 ms supply ramp from the zero-current state at every
+       corner. Without its start-up branch the cell stays at zero current at ss_1v14_0c in this
+       run, so the run does test the branch.
+     - bias_ramp, a row of the project's own configuration
+     - RAMP_STATE
+
+The stretch SNDR row of 64 dB stays out of reach until the fine delay-line interpolator is built,
+and SNDR falls to about 50 dB at 3 kHz with the first-order correction. Both are stated in the plan
+and are not faults of it.

@@ -1,0 +1,54 @@
+import numpy as np
+import pytest
+
+from cowrie_meas.dynamic import sine_fit, sndr_db
+
+
+def white_noise(rms, size, seed):
+    """Random signs of exactly the given rms in every sample."""
+    # gaussian noise would scatter the windowed noise estimate by about 0.13 dB at 4096 points
+    return rms * np.random.default_rng(seed).choice([-1.0, 1.0], size)
+
+
+def test_sine_fit_uneven_samples():
+    time = np.sort(np.random.default_rng(4).uniform(0.0, 0.05, 2000))
+    duty = 0.5 + 0.4 * np.cos(2 * np.pi * 1e3 * time + 0.7) + white_noise(1e-3, time.size, 5)
+
+    fit = sine_fit(time, duty, 1e3)
+    assert fit.amplitude == pytest.approx(0.4, rel=1e-3)
+    assert fit.phase == pytest.approx(0.7, abs=0.01)
+    assert fit.offset == pytest.approx(0.5, abs=1e-4)
+    assert fit.sinad_db == pytest.approx(20 * np.log10(0.4 / np.sqrt(2) / 1e-3), abs=0.2)
+
+
+def test_sine_fit_needs_seven_points():
+    time = np.arange(7) / 8e3
+    values = np.cos(2 * np.pi * 1e3 * time)
+    assert sine_fit(time, values, 1e3).amplitude == pytest.approx(1.0)
+    with pytest.raises(ValueError, match="need at least 7"):
+        sine_fit(time[:6], values[:6], 1e3)
+
+
+@pytest.mark.parametrize(
+    "frequency, given, count, noise_rms, harmonic",
+    [
+        (1000.0, True, 4096, 3.0, 0.0),
+        (1001.3, False, 4096, 3.0, 0.0),
+        (1000.0, True, 4096, 0.0, 4.0),
+        (1001.3, True, 4096, 0.0, 4.0),
+        (1001.3, True, 16384, 3.0, 4.0),
+    ],
+)
+def test_sndr(frequency, given, count, noise_rms, harmonic):
+    # noise and harmonic together need a longer record, because their chance correlation scatters the result
+    sample_rate, amplitude = 8e3, 3000.0
+    angle = 2 * np.pi * frequency * np.arange(count) / sample_rate + 0.3
+    codes = 4096 + amplitude * np.cos(angle) + harmonic * np.cos(3 * angle) + white_noise(noise_rms, count, 6)
+    expected = 10 * np.log10((amplitude**2 / 2) / (noise_rms**2 + harmonic**2 / 2))
+    measured = sndr_db(codes, sample_rate, frequency if given else None)
+    assert measured == pytest.approx(expected, abs=0.2)
+
+
+def test_sndr_short_record():
+    with pytest.raises(ValueError, match="at least"):
+        sndr_db(np.cos(np.arange(40)), 8e3)
