@@ -4,15 +4,23 @@ CONFIG := signoff/cowrie.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
+# the benches' post scripts import the measurement package from here
+export PYTHONPATH := $(CURDIR)
+
 .PHONY: all build sim mc test pytest signoff layout drc lvs pex model sndr-sweep datasheet clean
 
 all: build
 
-build: build/rtl/cowrie_decoder.vvp
+build: build/rtl/cowrie_decoder.vvp build/rtl/cowrie_decoder_monitor.vvp
 
 build/rtl/cowrie_decoder.vvp: rtl/cowrie_decoder.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s cowrie_decoder -o $@ $<
+
+# the decoder as the channel and tone benches run it in d_cosim
+build/rtl/cowrie_decoder_monitor.vvp: benches/decoder_monitor.sv rtl/cowrie_decoder.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s cowrie_decoder_monitor -o $@ $^
 
 sim: build
 	signoff sim $(CONFIG) channel --corner $(CORNER)

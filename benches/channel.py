@@ -2,7 +2,7 @@ import os
 
 import numpy as np
 
-from cowrie_meas.digital import decoder_codes
+from cowrie_meas.digital import read_code_log
 from cowrie_meas.static import inl_pct
 
 FRAME = 125e-6
@@ -12,7 +12,7 @@ STEPS = [RESET + (index + 2.5) * FRAME for index in range(4)]
 # longest modulator period at +-80%, by which a window may end late
 LATE = 5e-6
 
-times, codes, over = decoder_codes(os.path.join(os.environ["SIGNOFF_DIR"], "channel_codes.txt"))
+times, codes, over = read_code_log(os.path.join(os.environ["SIGNOFF_DIR"], "decoder_codes.txt"))
 if np.any(over):
     raise SystemExit("OVER asserted during the channel run")
 

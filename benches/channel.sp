@@ -18,12 +18,8 @@ xmod vdda 0 vinp vinn vrefp vrefn vcm mod modb cowrie_modulator
 .include benches/decoder.inc
 
 .control
-option method=gear reltol=1e-4
-* the A devices here are digital, so the default trtol of the analog benches is kept
-set xtrtol=7
+option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=200
 save v(diff)
-esave valid over code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-tran 5n 1400u
-eprint valid over code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 > channel_codes.txt
+tran 1n 1400u 0 1u
 .endc
 .end

@@ -23,9 +23,9 @@ cload mod 0 5f
 .ic v(xmod.xcmp.a)=0.6 v(xmod.xcmp.b)=0.1
 
 .control
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=200
 save v(mod) v(diff)
-tran 5n 256.5u
+tran 1n 256.5u 0 1u
 wrdata dc_steps.txt v(mod) v(diff)
 .endc
 .end

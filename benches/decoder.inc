@@ -13,8 +13,7 @@ aclock 0 clk clock_256m
 abridge [mod rst_n] [mod_logic rst_n_logic] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
-adecoder [clk rst_n_logic mod_logic]
-+ [code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid over]
-+ decoder
-.model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cowrie_decoder.vvp"]
+* the monitor around the decoder writes every code with its time to decoder_codes.txt
+adecoder [clk rst_n_logic mod_logic] [idle] decoder
+.model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cowrie_decoder_monitor.vvp"]
 + delay=100p queue_size=4096

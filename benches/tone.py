@@ -2,7 +2,7 @@ import os
 
 import numpy as np
 
-from cowrie_meas.digital import decoder_codes
+from cowrie_meas.digital import read_code_log
 from cowrie_meas.dynamic import sine_fit
 
 FRAME = 125e-6
@@ -10,7 +10,7 @@ RESET = 100e-9
 TONE = 1e3
 MIN_CODES = 20
 
-times, codes, over = decoder_codes(os.path.join(os.environ["SIGNOFF_DIR"], "tone_codes.txt"))
+times, codes, over = read_code_log(os.path.join(os.environ["SIGNOFF_DIR"], "decoder_codes.txt"))
 if np.any(over):
     raise SystemExit("OVER asserted during the tone")
 

@@ -79,20 +79,26 @@ Limit-cycle frequency above 3.5 MHz at ff_1v26_85c
 Decoder in the transistor runs
 ------------------------------
 
-KLU and the event-driven decoder
-   With the KLU solver, runs that hold the decoder stopped with "timestep too small" at a step of
-   6.25e-21 s (after 21 us with gear, after 166 us and 296 us with trapezoidal integration). The
-   same deck without KLU ran through. No transient bench uses KLU.
+Timestep too small in long runs
+   Long runs stopped with "timestep too small" at a step of 6.25e-21 s (5 ns maximum step) or
+   2.5e-21 s (2 ns), between 15 us and 1.5 ms into the run, in analog benches ("trouble with node
+   vrefp") and more often in runs with the clock and mod bridge, with or without the decoder
+   instance, with gear or trapezoidal integration and with or without KLU. The step is cut by 8
+   each time a time point fails to converge in itl4 iterations, and once it is near 1e-15 s the
+   20 pF on the reference pins turns every rounding error of their voltage into more current than
+   the convergence test allows, so the run cannot recover. Every transient bench now allows 200
+   Newton iterations a time point (itl4), gives a maximum step of 1 us, so that ngspice's smallest
+   step (1e-11 of the maximum) stays far above the rounding of the time itself, and holds its
+   accuracy with trtol = 1, the value that XSPICE would force anyway. On a scratch run at +50% of
+   full scale these settings read the duty cycle 0.749534 against 0.749533 and the frequency 0.2%
+   low, against a 1 ns maximum step at reltol = 1e-4, in 58% of its CPU time.
 
-Trapezoidal integration at the reference pins
-   Trapezoidal integration was about 30% faster than gear at equal duty-cycle accuracy, but it
-   stopped with "timestep too small" at the reference node (startup at ff_1v26_85c) and in the
-   channel run at 367 us. Every transient bench uses gear with reltol = 1e-4.
-
-XSPICE lowers trtol
-   Any A device makes ngspice cut trtol from 7 to 1 for the whole circuit, which added 25% more time
-   points to a 20 us slice. The A devices in these benches are digital (clock, bridge and the
-   decoder), so the decoder benches set ``xtrtol`` back to 7, the value of the analog benches.
+Time reversal in the Icarus shim
+   With code, VALID and OVER as d_cosim outputs, every channel run printed "time reversal in
+   Icarus Shim VPI" at the third or fourth frame, where the first codes leave the decoder. Output
+   events of d_cosim let ngspice back up behind the time that Icarus has already reached. The
+   decoder now runs inside a small testbench monitor that writes each code with its time to a
+   file, and the d_cosim instance has one constant output.
 
 Dropped clock edges
    If one analog step holds more clock events than the d_cosim queue, d_cosim drops input events
