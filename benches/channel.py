@@ -8,7 +8,7 @@ from cowrie_meas.static import inl_pct
 FRAME = 125e-6
 RESET = 100e-9
 LEVELS_MV = [-240, -120, 0, 120, 240]
-STEPS = [RESET + (index + 2.5) * FRAME for index in range(4)]
+STEPS = [RESET + (2 * index + 2.5) * FRAME for index in range(4)]
 # longest modulator period at +-80%, by which a window may end late
 LATE = 5e-6
 
