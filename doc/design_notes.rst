@@ -91,7 +91,10 @@ Timestep too small in long runs
    step (1e-11 of the maximum) stays far above the rounding of the time itself, and holds its
    accuracy with trtol = 1, the value that XSPICE would force anyway. On a scratch run at +50% of
    full scale these settings read the duty cycle 0.749534 against 0.749533 and the frequency 0.2%
-   low, against a 1 ns maximum step at reltol = 1e-4, in 58% of its CPU time.
+   low, against a 1 ns maximum step at reltol = 1e-4, in 58% of its CPU time. In the CI run of
+   commit 230857b every analog bench ran through at every corner, and so did the tone and four of
+   the five channel runs. The channel run at ss_1v14_85c still stopped after 0.97 ms ("cause
+   unrecorded"), so that corner of the channel row is open.
 
 Time reversal in the Icarus shim
    With code, VALID and OVER as d_cosim outputs, every channel run printed "time reversal in

@@ -28,7 +28,7 @@ come from schematic runs of the CI run named in the README's table of results.
      - The decoder counts each tick-to-edge delay D and moves each code to the nominal instant by
        first-order interpolation between neighbouring codes, at one frame of latency.
      - model SNDR row, the tone bench, the SNDR sweep
-     - tone: TONE_STATE. Model and sweep not built yet.
+     - tone met, 64.6 dB at tt_1v20_27c. Model and sweep not built yet.
    * - 2
      - A constant-gm comparator tail over-corrects the temperature, so the limit cycle spreads from
        1.58 to 3.92 MHz over the corners.
@@ -36,7 +36,7 @@ come from schematic runs of the CI run named in the README's table of results.
      - The comparator tail is a replica of the feedback current, (VREFP - VREFN)/R in rhigh.
        Corners ss_1v14_85c and ff_1v26_0c were added.
      - limit_cycle and startup frequency at five corners
-     - LC_STATE
+     - met, 1.589 MHz at ss_1v14_0c to 3.276 MHz at ff_1v26_85c, both benches
    * - 3
      - The 1 kOhm source adds to the transistor input path only, so a model with one R reads +50%
        about 0.35% of full scale low at ff_1v26_85c.
@@ -58,7 +58,7 @@ come from schematic runs of the CI run named in the README's table of results.
      - moderate
      - Input devices of about 60 um2 (40u/1.5u in four fingers).
      - noise at five corners
-     - NOISE_STATE
+     - met, 25.7 uVrms worst at ss_1v14_85c (schematic .noise estimate)
    * - 6
      - A channel run of 5 levels in 1.25 ms closes 8 windows, and one level's only window spans a
        step.
@@ -66,7 +66,7 @@ come from schematic runs of the CI run named in the README's table of results.
      - Two lead-in frames, steps at mid-frame, 1.4 ms, and only windows wholly inside a level are
        scored.
      - channel
-     - CHANNEL_STATE
+     - met at four corners, 0.042% of full scale worst. Not measured at ss_1v14_85c, where ngspice stopped with "timestep too small" (listed as pending)
    * - 7
      - A gate in series with each input resistor varies its Ron with the signal, and short DAC gates
        fail to pass 0.5 V at ss_1v14_0c.
@@ -74,7 +74,7 @@ come from schematic runs of the CI run named in the README's table of results.
      - No switch in the input path. DAC NMOS at L = 0.5 um, 7 um wide, about 750 Ohm at 0.5 V at
        ss_1v14_0c.
      - dc_steps, DC Ron sweep of the DAC
-     - DC_STATE. The Ron sweep was run once outside CI (748 Ohm at 0.5 V, ss_1v14_0c).
+     - met, 0.0091% of full scale worst at ff_1v26_0c. The Ron sweep was run once outside CI (748 Ohm at 0.5 V, ss_1v14_0c).
    * - 8
      - A window opened by a time-out tick is not edge-aligned, so the first code after an
        over-range is 0.32% off with no flag.
@@ -90,7 +90,7 @@ come from schematic runs of the CI run named in the README's table of results.
      - A 1 GH inductor across each capacitor, returned around VCM, and the margin is read at the
        one falling crossing above 1 MHz. The bench fails when there is not exactly one.
      - stability
-     - STAB_STATE
+     - met, 62.0 degrees differential and 57.7 degrees CMFB worst at ff_1v26_85c. The CMFB loop closes inside the op-amp, so its gain is read from the response to VCM instead of a Tian break (see the design notes)
    * - 10
      - With a W ratio of 2 the comparator needs 220 mV of overdrive, and at ss_1v14_0c its tail
        keeps 0.12 V against the 0.15 V it needs.
@@ -105,19 +105,19 @@ come from schematic runs of the CI run named in the README's table of results.
      - The clock is a digital source and adds no analog time point. A 20 us slice was timed with and
        without the decoder.
      - the CPU record in the README, the CI wall time
-     - recorded in the README
+     - recorded in the README (the decoder adds 9% to a 20 us slice)
    * - 12
      - A tone record of 16 frames scores about 14 codes, which spreads SINAD by about 1.9 dB.
      - moderate
      - 20 or more scored codes in 3 ms.
      - tone
-     - 20 codes scored
+     - 20 codes scored, 64.6 dB
    * - 13
      - The plan's own CPU table adds to about 80 CPU-minutes before layout and faults.
      - minor
      - Benches run side by side on 8 cores, and the wall time is recorded.
      - CI wall time
-     - recorded in the README
+     - recorded in the README (58 minutes)
    * - 14
      - Input steady at +98% of full scale, then zero just after a window closes, gives a corrected
        code of 8235, which wraps to 43 in 13 bits with OVER low.
@@ -134,7 +134,7 @@ come from schematic runs of the CI run named in the README's table of results.
        corner. Without its start-up branch the cell stays at zero current at ss_1v14_0c in this
        run, so the run does test the branch.
      - bias_ramp, a row of the project's own configuration
-     - RAMP_STATE
+     - met, 3.69 uA worst at ss_1v14_0c
 
 The stretch SNDR row of 64 dB stays out of reach until the fine delay-line interpolator is built,
 and SNDR falls to about 50 dB at 3 kHz with the first-order correction. Both are stated in the plan
