@@ -115,6 +115,7 @@ small" (see the design notes).
 
 The long benches are given their minutes in `signoff/cowrie.toml`: 110 for the 3 ms tone record
 and 80 for each 1.4 ms channel run. They are listed first so that they start first, and signoff
-runs the benches side by side on the eight cores. That CI run took 58 minutes of wall time (3,483 s inside `.ci/run`) and
-13,759 s of user and 288 s of system CPU time, four cores on average. The tone record alone ran
-for most of the hour, so the 30-minute aim of CI is missed until the tone is shortened or sped up.
+runs the benches side by side on the eight cores. The CI run named above took 58 minutes of wall
+time (3,483 s inside `.ci/run`) and 13,759 s of user and 288 s of system CPU time, four cores on
+average. The tone record alone ran for most of the hour, so the 30-minute aim of CI is missed
+until the tone is shortened or sped up.
