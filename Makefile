@@ -48,8 +48,20 @@ signoff: build
 	    esac; \
 	done
 
-layout drc lvs pex:
-	@echo "make $@: the core is not drawn yet (pending: layout of cowrie_opamp and cowrie_comparator)"; exit 1
+DRAWN := cowrie_opamp cowrie_comparator
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# magic runs in build/layout, so its scratch files stay there
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
+
+drc lvs pex: layout
+	@for cell in $(DRAWN); do \
+	    signoff run signoff/$$cell.toml --only $@ || exit 1; \
+	done
 
 model:
 	@echo "make model: the real-number model is not built yet (pending: cowrie:spec:sndr and the model_agreement rows)"; exit 1

@@ -11,8 +11,9 @@ XM2 vb1 vbn vssa vssa sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * 10 uA, 4x XM1
 XM3 tail vb1 vdda vdda sg13_lv_pmos w=40u l=2u ng=4 as=12p ad=12p ps=80.6u pd=80.6u
 * 60 um2 a device for flicker noise and offset, L of 1.5 um trades gm/Id against the Vsg that the tail must leave
-XM4 midp inp tail tail sg13_lv_pmos w=40u l=1.5u ng=4 as=12p ad=12p ps=80.6u pd=80.6u
-XM5 midn inn tail tail sg13_lv_pmos w=40u l=1.5u ng=4 as=12p ad=12p ps=80.6u pd=80.6u
+* wells on vdda, so no well capacitance hangs on tail, which costs CMFB margin; tail keeps 0.17 V over vdsat at ss_1v14_0c
+XM4 midp inp tail vdda sg13_lv_pmos w=40u l=1.5u ng=4 as=12p ad=12p ps=80.6u pd=80.6u
+XM5 midn inn tail vdda sg13_lv_pmos w=40u l=1.5u ng=4 as=12p ad=12p ps=80.6u pd=80.6u
 
 * first-stage loads
 * 3.6 uA of the 5 uA a side, long for low gm in the offset, and in moderate inversion because this
@@ -38,11 +39,12 @@ XM12 vref vref vssa vssa sg13_lv_nmos w=4u l=12u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * 1.4 uA each, same density as XM3
 XM13 cmtailp vb1 vdda vdda sg13_lv_pmos w=5.6u l=2u as=1.68p ad=1.68p ps=11.8u pd=11.8u
 XM14 cmtailn vb1 vdda vdda sg13_lv_pmos w=5.6u l=2u as=1.68p ad=1.68p ps=11.8u pd=11.8u
-* weak inversion for gm, the sum of both pairs stays linear for differential swings
-XM15 vcmfb outp cmtailp cmtailp sg13_lv_pmos w=3u l=1u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-XM16 vssa vcm cmtailp cmtailp sg13_lv_pmos w=3u l=1u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-XM17 vcmfb outn cmtailn cmtailn sg13_lv_pmos w=3u l=1u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-XM18 vssa vcm cmtailn cmtailn sg13_lv_pmos w=3u l=1u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+* strong inversion, so the low gm holds the CMFB crossover well below the vcmfb pole and the pairs
+* stay linear for differential swings
+XM15 vcmfb outp cmtailp cmtailp sg13_lv_pmos w=1u l=3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XM16 vssa vcm cmtailp cmtailp sg13_lv_pmos w=1u l=3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XM17 vcmfb outn cmtailn cmtailn sg13_lv_pmos w=1u l=3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XM18 vssa vcm cmtailn cmtailn sg13_lv_pmos w=1u l=3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * equal to XM8 and XM9, so each side's controlled load mirrors 1:1 and holds 1.4 uA at balance
 XM19 vcmfb vcmfb vssa vssa sg13_lv_nmos w=1.2u l=6u as=0.36p ad=0.36p ps=3u pd=3u
 
@@ -55,12 +57,12 @@ XM22 outp midp vssa vssa sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XM23 outn midn vssa vssa sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * compensation
-* 0.32 pF keeps GBW above 25 MHz at ss_1v14_85c, the slowest corner
-XCC1 zp outp cap_cmim w=14.6u l=14.6u
-XCC2 zn outn cap_cmim w=14.6u l=14.6u
-* about 15 kOhm, above 1/gm of XM22, so the zero sits in the left half plane near the output pole
-XRZ1 midp zp vssa rppd w=0.5u l=30u
-XRZ2 midn zn vssa rppd w=0.5u l=30u
+* 0.38 pF, 71 degrees at the fast corners before extraction, GBW in place still 30 MHz at ss_1v14_85c
+XCC1 zp outp cap_cmim w=16u l=16u
+XCC2 zn outn cap_cmim w=16u l=16u
+* about 18 kOhm, above 1/gm of XM22, so the zero sits in the left half plane near the output pole
+XRZ1 midp zp vssa rppd w=0.5u l=35u
+XRZ2 midn zn vssa rppd w=0.5u l=35u
 
 * wire loads
 CW1 tail vssa 5f
