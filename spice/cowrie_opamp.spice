@@ -29,8 +29,8 @@ XM9 midn vcmfb vssa vssa sg13_lv_nmos w=1.2u l=6u as=0.36p ad=0.36p ps=3u pd=3u
 * and the static loads track the tail over corners
 * 1.8 uA, same density as XM3
 XM10 reptail vb1 vdda vdda sg13_lv_pmos w=7.2u l=2u as=2.16p ad=2.16p ps=15u pd=15u
-* same density as XM4
-XM11 vref vcm reptail reptail sg13_lv_pmos w=14.4u l=1.5u as=4.32p ad=4.32p ps=29.4u pd=29.4u
+* same density and well as XM4
+XM11 vref vcm reptail vdda sg13_lv_pmos w=14.4u l=1.5u as=4.32p ad=4.32p ps=29.4u pd=29.4u
 * one finger of XM6, so the loads carry twice the reference
 XM12 vref vref vssa vssa sg13_lv_nmos w=4u l=12u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
@@ -41,10 +41,10 @@ XM13 cmtailp vb1 vdda vdda sg13_lv_pmos w=5.6u l=2u as=1.68p ad=1.68p ps=11.8u p
 XM14 cmtailn vb1 vdda vdda sg13_lv_pmos w=5.6u l=2u as=1.68p ad=1.68p ps=11.8u pd=11.8u
 * strong inversion, so the low gm holds the CMFB crossover well below the vcmfb pole and the pairs
 * stay linear for differential swings
-XM15 vcmfb outp cmtailp cmtailp sg13_lv_pmos w=1u l=3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XM16 vssa vcm cmtailp cmtailp sg13_lv_pmos w=1u l=3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XM17 vcmfb outn cmtailn cmtailn sg13_lv_pmos w=1u l=3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XM18 vssa vcm cmtailn cmtailn sg13_lv_pmos w=1u l=3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XM15 vcmfb outp cmtailp vdda sg13_lv_pmos w=1u l=3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XM16 vssa vcm cmtailp vdda sg13_lv_pmos w=1u l=3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XM17 vcmfb outn cmtailn vdda sg13_lv_pmos w=1u l=3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XM18 vssa vcm cmtailn vdda sg13_lv_pmos w=1u l=3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * equal to XM8 and XM9, so each side's controlled load mirrors 1:1 and holds 1.4 uA at balance
 XM19 vcmfb vcmfb vssa vssa sg13_lv_nmos w=1.2u l=6u as=0.36p ad=0.36p ps=3u pd=3u
 
