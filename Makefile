@@ -11,11 +11,7 @@ export PYTHONPATH := $(CURDIR)
 
 all: build
 
-build: build/rtl/cowrie_decoder.vvp build/rtl/cowrie_decoder_monitor.vvp
-
-build/rtl/cowrie_decoder.vvp: rtl/cowrie_decoder.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -s cowrie_decoder -o $@ $<
+build: build/rtl/cowrie_decoder_monitor.vvp
 
 # the decoder as the channel and tone benches run it in d_cosim
 build/rtl/cowrie_decoder_monitor.vvp: benches/decoder_monitor.sv rtl/cowrie_decoder.sv

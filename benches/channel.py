@@ -5,28 +5,23 @@ import numpy as np
 from cowrie_meas.digital import read_code_log
 from cowrie_meas.static import inl_pct
 
-FRAME = 125e-6
-RESET = 100e-9
+# the levels and steps of the deck's input source
 LEVELS_MV = [-240, -120, 0, 120, 240]
-STEPS = [RESET + (2 * index + 2.5) * FRAME for index in range(4)]
-# longest modulator period at +-80%, by which a window may end late
-LATE = 5e-6
+RAMPS = [(312.6e-6, 312.7e-6), (562.6e-6, 562.7e-6), (812.6e-6, 812.7e-6), (1062.6e-6, 1062.7e-6)]
 
-times, codes, over = read_code_log(os.path.join(os.environ["SIGNOFF_DIR"], "decoder_codes.txt"))
-if np.any(over):
+log = read_code_log(os.path.join(os.environ["SIGNOFF_DIR"], "decoder_codes.txt"))
+if np.any(log.over):
     raise SystemExit("OVER asserted during the channel run")
 
-# a code is emitted once the window after its own has closed
+# The duty before the alignment correction is scored, because the correction takes its slope
+# from the neighbouring windows, which may straddle a step.
 scored = {level: [] for level in LEVELS_MV}
-for time, code in zip(times, codes):
-    window = int((time - RESET) // FRAME) - 2
-    start, stop = RESET + window * FRAME, RESET + (window + 1) * FRAME + LATE
-    inside = [step for step in STEPS if start < step < stop]
-    if window < 1 or inside:
+for index, (opened, closed, duty) in enumerate(zip(log.opened, log.closed, log.duty)):
+    if any(opened <= stop and closed >= start for start, stop in RAMPS):
         continue
-    level = LEVELS_MV[int(np.searchsorted(STEPS, start))]
-    scored[level].append(code)
-    print(f"code_window_{window:02d} = {code}")
+    level = LEVELS_MV[sum(opened > stop for _, stop in RAMPS)]
+    scored[level].append(duty)
+    print(f"duty_window_{index:02d} = {duty:.6f}")
 
 empty = [level for level, values in scored.items() if not values]
 if empty:

@@ -18,12 +18,51 @@ module cowrie_decoder_monitor (
     // ngspice back up behind the time that Icarus has reached ("time reversal" in the shim).
     assign idle = 1'b0;
 
-    initial file = $fopen("decoder_codes.txt", "w");
+    // windows in the order that their codes leave the decoder
+    // The decoder emits a code once the next window has closed, so the queue stays one entry
+    // ahead of the codes. A time-out enters with zero counts and its tick as both ends.
+    real open_tick_queue[$], close_tick_queue[$], opened_queue[$], closed_queue[$];
+    int  high_queue[$], total_queue[$];
+    real last_tick, open_tick, opened, boundary_tick;
 
-    always @(posedge clk)
+    initial begin
+        file      = $fopen("decoder_codes.txt", "w");
+        last_tick = 0.0;
+        open_tick = 0.0;
+        opened    = 0.0;
+    end
+
+    always @(posedge clk) begin
+        if (decoder.boundary) begin
+            boundary_tick = decoder.armed ? last_tick : $realtime;
+            if (decoder.closing) begin
+                open_tick_queue.push_back(open_tick);
+                close_tick_queue.push_back(boundary_tick);
+                opened_queue.push_back(opened);
+                closed_queue.push_back($realtime);
+                high_queue.push_back(decoder.count_high);
+                total_queue.push_back(decoder.count_total);
+            end
+            open_tick = boundary_tick;
+            opened    = $realtime;
+        end else if (decoder.timeout) begin
+            open_tick_queue.push_back($realtime);
+            close_tick_queue.push_back($realtime);
+            opened_queue.push_back($realtime);
+            closed_queue.push_back($realtime);
+            high_queue.push_back(0);
+            total_queue.push_back(0);
+        end
+
+        if (decoder.tick) last_tick = $realtime;
+
         if (valid) begin
-            $fdisplay(file, "%0.3f %0d %0d", $realtime, code, over);
+            $fdisplay(file, "%0.3f %0d %0d %0.3f %0.3f %0.3f %0.3f %0d %0d", $realtime, code, over,
+                      open_tick_queue.pop_front(), close_tick_queue.pop_front(),
+                      opened_queue.pop_front(), closed_queue.pop_front(),
+                      high_queue.pop_front(), total_queue.pop_front());
             $fflush(file);
         end
+    end
 
 endmodule

@@ -1,36 +1,74 @@
+from typing import NamedTuple
+
 import numpy as np
 
 CODE_LIMIT = 8191
+COLUMNS = ("time", "code", "over", "open_tick", "close_tick", "opened", "closed", "high", "total")
+
+
+class CodeLog(NamedTuple):
+    """Decoder codes with the window that each one measured, times in s."""
+
+    time: np.ndarray
+    code: np.ndarray
+    over: np.ndarray
+    open_tick: np.ndarray
+    close_tick: np.ndarray
+    opened: np.ndarray
+    closed: np.ndarray
+    high: np.ndarray
+    total: np.ndarray
+
+    @property
+    def duty(self):
+        """Duty cycle of each counted window, before the alignment correction."""
+        if np.any(self.over):
+            raise ValueError("an OVER frame has no counted window")
+        return self.high / self.total
+
+    @property
+    def centre(self):
+        """Nominal sampling instant of each code, midway between the ticks of its window."""
+        return (self.open_tick + self.close_tick) / 2
 
 
 def read_code_log(path):
-    """Decoder codes written by the testbench monitor: times in s, codes and OVER flags."""
+    """Decoder codes written by the testbench monitor, one line a code."""
     try:
         with open(path) as handle:
             lines = handle.readlines()
     except FileNotFoundError:
         raise FileNotFoundError(f"{path}: no such file") from None
 
-    times, codes, over = [], [], []
+    rows = []
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 3:
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected time, code and over")
+        if len(fields) != len(COLUMNS):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
         try:
-            time, code, flag = float(fields[0]), int(fields[1]), int(fields[2])
+            row = [float(field) if index in (0, 3, 4, 5, 6) else int(field) for index, field in enumerate(fields)]
         except ValueError:
             raise ValueError(f"{path}:{number}: unreadable line: {line.strip()}") from None
+        _, code, flag, open_tick, close_tick, opened, closed, high, total = row
         if not 0 <= code <= CODE_LIMIT or flag not in (0, 1):
             raise ValueError(f"{path}:{number}: code or OVER out of range: {line.strip()}")
-        times.append(time * 1e-9)
-        codes.append(code)
-        over.append(bool(flag))
+        if not flag and not (0 <= high <= total and total > 0 and open_tick <= opened < closed):
+            raise ValueError(f"{path}:{number}: window counts or times out of order: {line.strip()}")
+        rows.append(row)
 
-    if not times:
+    if not rows:
         raise ValueError(f"{path}: no codes")
-    times = np.array(times)
-    if np.any(np.diff(times) <= 0):
+    table = np.array(rows, dtype=float)
+    if np.any(np.diff(table[:, 0]) <= 0):
         raise ValueError(f"{path}: code times do not increase")
-    return times, np.array(codes), np.array(over)
+
+    # the monitor writes nanoseconds
+    columns = {name: table[:, index] for index, name in enumerate(COLUMNS)}
+    for name in ("time", "open_tick", "close_tick", "opened", "closed"):
+        columns[name] = columns[name] * 1e-9
+    for name in ("code", "high", "total"):
+        columns[name] = columns[name].astype(int)
+    columns["over"] = columns["over"].astype(bool)
+    return CodeLog(**columns)

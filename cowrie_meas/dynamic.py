@@ -5,6 +5,7 @@ from scipy.signal import windows
 
 # blackman-harris main lobe half width is 4 bins, plus one bin of guard
 LOBE_BINS = 5
+FIT_PARAMETERS = 3
 
 
 class SineFit(NamedTuple):
@@ -14,10 +15,14 @@ class SineFit(NamedTuple):
     residual: np.ndarray
 
     @property
+    def residual_rms(self):
+        """Residual rms over its degrees of freedom, the points less the three fitted parameters."""
+        return float(np.sqrt(np.sum(self.residual**2) / (self.residual.size - FIT_PARAMETERS)))
+
+    @property
     def sinad_db(self):
         """Signal to noise and distortion from the fit residual."""
-        rms = np.sqrt(np.mean(self.residual**2))
-        return float(20 * np.log10(self.amplitude / np.sqrt(2) / rms))
+        return float(20 * np.log10(self.amplitude / np.sqrt(2) / self.residual_rms))
 
 
 def sine_fit(time, values, frequency):

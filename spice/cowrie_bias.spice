@@ -19,18 +19,24 @@ XMS2 su vbn vssa vssa sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMS3 vbp su vssa vssa sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * replica of the feedback current, (vrefp - vrefn)/R into the comparator tail
+XREPLICA vdda vssa vrefp vrefn vbp g g vbc cowrie_bias_replica
+.ends cowrie_bias
+
+* The replica loop is a subcircuit of its own, so that the loop-gain testbench can break it at g
+* between the amplifier output (drive) and the gates that it controls (sink).
+.subckt cowrie_bias_replica vdda vssa vrefp vrefn vbp drive sink vbc
 * same rhigh unit as the integrator resistors, so the tail follows R
 XRR vrefp x vssa rhigh w=1u l=135.2u b=0
 XMA oa x ta vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMB g vrefn ta vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMB drive vrefn ta vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMT ta vbp vdda vdda sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XML1 oa oa vssa vssa sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XML2 g oa vssa vssa sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XML2 drive oa vssa vssa sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * sink holds x at vrefn, weak inversion keeps it saturated at 0.2 V
-XMK x g vssa vssa sg13_lv_nmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-XMM vbc g vssa vssa sg13_lv_nmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMK x sink vssa vssa sg13_lv_nmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMM vbc sink vssa vssa sg13_lv_nmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 * Miller compensation across the sink, with a nulling resistor
 XCC gc x cap_cmim w=20u l=20u
-XRC g gc vssa rppd w=0.5u l=40u b=0
+XRC sink gc vssa rppd w=0.5u l=40u b=0
 XMC vbc vbc vdda vdda sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-.ends cowrie_bias
+.ends cowrie_bias_replica

@@ -2,6 +2,13 @@ import pytest
 
 from cowrie_meas.digital import read_code_log
 
+# two windows of a 30% square wave, as the monitor writes them, and an OVER frame
+LOG = (
+    "375434.955 2457 0 125099.415 250091.415 125361.117 250360.929 9598 32002\n"
+    "500555.853 2458 0 250091.415 375083.415 250360.929 375360.741 9600 32001\n"
+    "625555.853 8191 1 500000.000 500000.000 500000.000 500000.000 0 0\n"
+)
+
 
 def write(tmp_path, text):
     path = tmp_path / "decoder_codes.txt"
@@ -9,24 +16,37 @@ def write(tmp_path, text):
     return path
 
 
-def test_codes_times_and_flags(tmp_path):
-    path = write(tmp_path, "375004.000 4915 0\n500008.000 8191 1\n")
-    times, codes, over = read_code_log(path)
-    # the monitor writes nanoseconds
-    assert times == pytest.approx([375.004e-6, 500.008e-6])
-    assert list(codes) == [4915, 8191]
-    assert list(over) == [False, True]
+def test_codes_windows_and_flags(tmp_path):
+    log = read_code_log(write(tmp_path, LOG))
+    assert log.time == pytest.approx([375.434955e-6, 500.555853e-6, 625.555853e-6])
+    assert list(log.code) == [2457, 2458, 8191]
+    assert list(log.over) == [False, False, True]
+    assert list(log.high) == [9598, 9600, 0]
+    assert log.closed[0] == pytest.approx(250.360929e-6)
+    assert log.centre[1] == pytest.approx((250.091415e-6 + 375.083415e-6) / 2)
+
+
+def test_duty_of_counted_windows(tmp_path):
+    log = read_code_log(write(tmp_path, LOG))
+    counted = log._replace(**{name: value[:2] for name, value in log._asdict().items()})
+    assert counted.duty == pytest.approx([9598 / 32002, 9600 / 32001])
+    with pytest.raises(ValueError, match="OVER"):
+        log.duty
 
 
 @pytest.mark.parametrize("text", [
-    "375004.000 4915\n",
-    "375004.000 4915 0 1\n",
-    "375004.000 49x5 0\n",
-    "375004.000 8192 0\n",
-    "375004.000 -1 0\n",
-    "375004.000 4915 2\n",
-    "500008.000 4915 0\n375004.000 4915 0\n",
-    "375004.000 4915 0\n375004.000 4915 0\n",
+    "375434.955 2457 0 125099.415 250091.415 125361.117 250360.929 9598\n",
+    "375434.955 2457 0 125099.415 250091.415 125361.117 250360.929 9598 32002 1\n",
+    "375434.955 24x7 0 125099.415 250091.415 125361.117 250360.929 9598 32002\n",
+    "375434.955 8192 0 125099.415 250091.415 125361.117 250360.929 9598 32002\n",
+    "375434.955 -1 0 125099.415 250091.415 125361.117 250360.929 9598 32002\n",
+    "375434.955 2457 2 125099.415 250091.415 125361.117 250360.929 9598 32002\n",
+    # more high clocks than clocks, a window that closes before it opens
+    "375434.955 2457 0 125099.415 250091.415 125361.117 250360.929 32003 32002\n",
+    "375434.955 2457 0 125099.415 250091.415 250360.929 125361.117 9598 32002\n",
+    # times that do not increase
+    "500555.853 2458 0 250091.415 375083.415 250360.929 375360.741 9600 32001\n"
+    "375434.955 2457 0 125099.415 250091.415 125361.117 250360.929 9598 32002\n",
 ])
 def test_garbled_logs_fail(tmp_path, text):
     with pytest.raises(ValueError):

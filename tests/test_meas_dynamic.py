@@ -21,6 +21,17 @@ def test_sine_fit_uneven_samples():
     assert fit.sinad_db == pytest.approx(20 * np.log10(0.4 / np.sqrt(2) / 1e-3), abs=0.2)
 
 
+def test_sine_fit_residual_over_degrees_of_freedom():
+    # 20 codes leave 17 degrees of freedom, so dividing by 20 would read the noise 0.7 dB low
+    rng = np.random.default_rng(11)
+    time = np.arange(20) * 125e-6
+    powers = []
+    for _ in range(4000):
+        codes = 4096 + 3000 * np.cos(2 * np.pi * 1e3 * time + rng.uniform(0, 2 * np.pi)) + rng.normal(0, 2.0, 20)
+        powers.append(sine_fit(time, codes, 1e3).residual_rms ** 2)
+    assert np.mean(powers) == pytest.approx(4.0, rel=0.02)
+
+
 def test_sine_fit_needs_seven_points():
     time = np.arange(7) / 8e3
     values = np.cos(2 * np.pi * 1e3 * time)
