@@ -34,9 +34,10 @@ XML1 oa oa vssa vssa sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XML2 drive oa vssa vssa sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * sink holds x at vrefn, weak inversion keeps it saturated at 0.2 V
 XMK x sink vssa vssa sg13_lv_nmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-XMM vbc sink vssa vssa sg13_lv_nmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* half of XMK, which lowers the current density of the comparator tail
+XMM vbc sink vssa vssa sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * Miller compensation across the sink, with a nulling resistor
 XCC gc x cap_cmim w=20u l=20u
 XRC sink gc vssa rppd w=0.5u l=40u b=0
-XMC vbc vbc vdda vdda sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMC vbc vbc vdda vdda sg13_lv_pmos w=8u l=1u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 .ends cowrie_bias_replica

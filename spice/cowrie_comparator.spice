@@ -1,13 +1,15 @@
 * cowrie_comparator: continuous-time comparator with internal hysteresis
 .subckt cowrie_comparator vdda vssa inp inn mod modb vbc
 
-* tail from the reference replica, about six times the replica current
-XMT t vbc vdda vdda sg13_lv_pmos w=12u l=1u ng=2 as=1.8p ad=3.6p ps=13.2u pd=24.6u
+* tail from the reference replica, about three times the replica current
+* low current density keeps vdsat near 0.14 V, so the tail stays saturated with ss devices and
+* bcs resistors at 1.14 V and 85 C, where the replica current is highest and the pair's Vsg largest
+XMT t vbc vdda vdda sg13_lv_pmos w=48u l=1u ng=8 as=8.1p ad=9.9p ps=64.8u pd=75.6u
 
 * input pair in strong inversion, so its overdrive sets the hysteresis
 * bulk tied to the source, which keeps the tail saturated at ss_1v14_0c
-XMI1 a inn t t sg13_lv_pmos w=2.25u l=0.5u as=0.68p ad=0.68p ps=5.1u pd=5.1u
-XMI2 b inp t t sg13_lv_pmos w=2.25u l=0.5u as=0.68p ad=0.68p ps=5.1u pd=5.1u
+XMI1 a inn t t sg13_lv_pmos w=2.7u l=1u as=0.81p ad=0.81p ps=6u pd=6u
+XMI2 b inp t t sg13_lv_pmos w=2.7u l=1u as=0.81p ad=0.81p ps=6u pd=6u
 
 * diode loads and cross-coupled pair, W ratio 3
 XMD1 a a vssa vssa sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
