@@ -30,8 +30,9 @@ XRR vrefp x vssa rhigh w=1u l=135.2u b=0
 XMA oa x ta vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMB drive vrefn ta vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMT ta vbp vdda vdda sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XML1 oa oa vssa vssa sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XML2 drive oa vssa vssa sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* wide loads for a low vdsat, so XML2 stays saturated with the sink gate near 0.15 V at ff_1v26_85c
+XML1 oa oa vssa vssa sg13_lv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XML2 drive oa vssa vssa sg13_lv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * sink holds x at vrefn, weak inversion keeps it saturated at 0.2 V
 XMK x sink vssa vssa sg13_lv_nmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 * half of XMK, which lowers the current density of the comparator tail
