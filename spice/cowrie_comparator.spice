@@ -4,12 +4,12 @@
 * tail from the reference replica, about three times the replica current
 * low current density keeps vdsat near 0.14 V, so the tail stays saturated with ss devices and
 * bcs resistors at 1.14 V and 85 C, where the replica current is highest and the pair's Vsg largest
-XMT t vbc vdda vdda sg13_lv_pmos w=48u l=1u ng=8 as=8.1p ad=9.9p ps=64.8u pd=75.6u
+XMT t vbc vdda vdda sg13_lv_pmos w=48u l=1u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
 
 * input pair in strong inversion, so its overdrive sets the hysteresis
 * bulk tied to the source, which keeps the tail saturated at ss_1v14_0c
-XMI1 a inn t t sg13_lv_pmos w=2.7u l=1u as=0.81p ad=0.81p ps=6u pd=6u
-XMI2 b inp t t sg13_lv_pmos w=2.7u l=1u as=0.81p ad=0.81p ps=6u pd=6u
+XMI1 a inn t t sg13_lv_pmos w=2.7u l=1u ng=2 as=0.51p ad=0.92p ps=3.46u pd=6.76u
+XMI2 b inp t t sg13_lv_pmos w=2.7u l=1u ng=2 as=0.51p ad=0.92p ps=3.46u pd=6.76u
 
 * diode loads and cross-coupled pair, W ratio 3
 XMD1 a a vssa vssa sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -30,12 +30,4 @@ XMN4 mod n vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMP4 mod n vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMN5 modb mod vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMP5 modb mod vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-
-* wire loads
-CWT t vssa 3f
-CWA a vssa 3f
-CWB b vssa 3f
-CWC c vssa 2f
-CWO o vssa 2f
-CWN n vssa 2f
 .ends cowrie_comparator
