@@ -38,7 +38,7 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # only OPEN and PASS let CI through
-signoff: build
+signoff: build layout
 	@for config in $(CONFIGS); do \
 	    signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
 	    verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
@@ -48,15 +48,20 @@ signoff: build
 	    esac; \
 	done
 
-DRAWN := cowrie_opamp cowrie_comparator
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-# magic runs in build/layout, so its scratch files stay there
-build/layout/%.gds: layout/%.tcl
+# magic runs in build/layout, so its scratch files stay there; it writes no
+# EXTBlock over poly resistors, which KLayout adds afterwards
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
+	test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
 
 drc lvs pex: layout
 	@for cell in $(DRAWN); do \

@@ -64,16 +64,4 @@ XCC2 zn outn cap_cmim w=16u l=16u
 XRZ1 midp zp vssa rppd w=0.5u l=35u
 XRZ2 midn zn vssa rppd w=0.5u l=35u
 
-* wire loads
-CW1 tail vssa 5f
-CW2 midp vssa 4f
-CW3 midn vssa 4f
-CW4 zp vssa 2f
-CW5 zn vssa 2f
-CW6 vref vssa 3f
-CW7 reptail vssa 2f
-CW8 vcmfb vssa 3f
-CW9 cmtailp vssa 2f
-CW10 cmtailn vssa 2f
-CW11 vb1 vssa 3f
 .ends cowrie_opamp
