@@ -396,12 +396,13 @@ tie XM11 0 $out_y
 track $out_y [column XM10 1] [column XM11 0]
 
 # pmos gates
+# a free track between inp and the bias tracks keeps their coupling off the summing nodes
 set inn_y 11.3
 set inp_y 11.9
-set vb1_y 12.5
-set vcm_y 13.1
-set vbp_y 13.7
-set sense_y 14.3
+set vb1_y 13.1
+set vcm_y 13.7
+set vbp_y 14.3
+set sense_y 14.9
 
 set reach [expr {[gate XPAIR [expr {2 * $unit_count - 1}]]}]
 foreach k $gates_of(inn) {
