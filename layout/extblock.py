@@ -1,5 +1,3 @@
-"""Add EXTBlock (111/0) over every poly resistor of a GDS written by Magic, which leaves it out."""
-
 import sys
 
 import klayout.db as db
