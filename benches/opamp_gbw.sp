@@ -3,6 +3,8 @@ vsupply vdda 0 {vdd}
 .include benches/sources.inc
 .include spice/cowrie_integrator.spice
 
+* the bias stays schematic, so the bench carries it as a fixture
+.include spice/cowrie_bias.spice
 xbias vdda 0 vrefp vrefn vbp vbn vbc cowrie_bias
 
 * input and feedback resistors held at 0.35 V, the centre of the loop's swing
