@@ -8,7 +8,7 @@ from cowrie_meas.wrdata import read_wrdata
 
 LEVELS_MV = np.arange(-240, 241, 30)
 LEAD_IN = 10e-6
-DWELL = 14.5e-6
+DWELL = 9e-6
 SETTLE = 2e-6
 
 time, (mod, diff) = read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "dc_steps.txt"))

@@ -4,14 +4,14 @@ vsupply vdda 0 {vdd}
 .include spice/cowrie_integrator.spice
 .include spice/cowrie_modulator.spice
 
-* 10 us at the first level to start the loop, then steps of 30 mV, 14.5 us each, 100 ns edges
+* 10 us at the first level to start the loop, then steps of 30 mV, 9 us each, 100 ns edges
 vdiff diff 0 pwl(
-+ 0u -0.24 24.5u -0.24 24.6u -0.21 39u -0.21 39.1u -0.18 53.5u -0.18
-+ 53.6u -0.15 68u -0.15 68.1u -0.12 82.5u -0.12 82.6u -0.09 97u -0.09
-+ 97.1u -0.06 111.5u -0.06 111.6u -0.03 126u -0.03 126.1u 0 140.5u 0
-+ 140.6u 0.03 155u 0.03 155.1u 0.06 169.5u 0.06 169.6u 0.09 184u 0.09
-+ 184.1u 0.12 198.5u 0.12 198.6u 0.15 213u 0.15 213.1u 0.18 227.5u 0.18
-+ 227.6u 0.21 242u 0.21 242.1u 0.24 256.5u 0.24 )
++ 0u -0.24 19u -0.24 19.1u -0.21 28u -0.21 28.1u -0.18 37u -0.18
++ 37.1u -0.15 46u -0.15 46.1u -0.12 55u -0.12 55.1u -0.09 64u -0.09
++ 64.1u -0.06 73u -0.06 73.1u -0.03 82u -0.03 82.1u 0 91u 0
++ 91.1u 0.03 100u 0.03 100.1u 0.06 109u 0.06 109.1u 0.09 118u 0.09
++ 118.1u 0.12 127u 0.12 127.1u 0.15 136u 0.15 136.1u 0.18 145u 0.18
++ 145.1u 0.21 154u 0.21 154.1u 0.24 163u 0.24 )
 einp inp_source 0 vol='0.35 + v(diff)/2'
 einn inn_source 0 vol='0.35 - v(diff)/2'
 rinp inp_source vinp 1k
@@ -25,7 +25,7 @@ cload mod 0 5f
 .control
 option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=200
 save v(mod) v(diff)
-tran 1n 256.5u 0 1u
+tran 1n 163u 0 1u
 wrdata dc_steps.txt v(mod) v(diff)
 .endc
 .end
