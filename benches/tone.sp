@@ -1,11 +1,12 @@
-cowrie channel, 1 kHz at -1 dBFS through the modulator and the decoder
+cowrie channel, one segment of 1 kHz at -1 dBFS through the modulator and the decoder
 vsupply vdda 0 {vdd}
 .include benches/sources.inc
 .include spice/cowrie_integrator.spice
 .include spice/cowrie_modulator.spice
 
-* 0.891 of the 300 mV full scale
-vdiff diff 0 sin(0 0.2673 1k)
+* 0.891 of the 300 mV full scale, started at a given phase
+.param start_phase=0
+vdiff diff 0 sin(0 0.2673 1k 0 0 {start_phase})
 einp inp_source 0 vol='0.35 + v(diff)/2'
 einn inn_source 0 vol='0.35 - v(diff)/2'
 rinp inp_source vinp 1k
@@ -16,8 +17,8 @@ xmod vdda 0 vinp vinn vrefp vrefn vcm mod modb cowrie_modulator
 .include benches/decoder.inc
 
 .control
-option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=200
+option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20 klu
 save v(diff)
-tran 1n 3000u 0 1u
+tran 1n 1630u 0 1u
 .endc
 .end
