@@ -76,6 +76,21 @@ Limit-cycle frequency above 3.5 MHz at ff_1v26_85c
    moderate inversion and its hysteresis grows only as the 0.26 power of the replica current instead
    of the square root. Narrowing the pair to 2.25u/0.5u raised the hysteresis and centred the range.
 
+DAC
+---
+
+Both sides closed after a rising edge of mod
+   The switches were driven by mod and modb straight from the comparator, and the inverter that
+   makes modb also drove about 100 fF of switch gates. At a rising edge modb fell 0.31 ns after mod
+   rose, and for that time fbp and fbn were each joined to both references. At tt_1v20_27c with
+   +50% of full scale VREFP dipped 4.2 mV and VREFN rose 4.5 mV at every rising edge, against 0.7
+   and 0.5 mV at a falling edge. Each side's NMOS gates now come from a NOR of its control (mod or
+   modb) and the other side's NMOS gates, and its PMOS gates from an inverter on its NMOS gates. A
+   side closes only after the other side's gates are below the NOR threshold, 127 ps later at tt
+   (183 ps at ss_1v14_0c, 86 ps at ff_1v26_0c), and both pins now move 0.6 mV or less at either
+   edge. The feedback changes 0.26 ns later after a mod edge than before, which lowers the
+   limit-cycle frequency by 0.14 to 0.16%.
+
 Decoder in the transistor runs
 ------------------------------
 
@@ -93,8 +108,26 @@ Timestep too small in long runs
    full scale these settings read the duty cycle 0.749534 against 0.749533 and the frequency 0.2%
    low, against a 1 ns maximum step at reltol = 1e-4, in 58% of its CPU time. In the CI run of
    commit 230857b every analog bench ran through at every corner, and so did the tone and four of
-   the five channel runs. The channel run at ss_1v14_85c still stopped after 0.97 ms ("cause
-   unrecorded"), so that corner of the channel row is open.
+   the five channel runs. The channel run at ss_1v14_85c still stopped after 0.97 ms, as the next
+   note describes.
+
+Channel run at ss_1v14_85c stops in a quiet part of the cycle
+   A rerun of the netlist of commit 230857b stopped at the same instant, 0.970168 ms, at a step of
+   1.25e-18 s with "cause unrecorded". The input was at +40% of full scale and mod had been high for
+   0.5 us, so the DAC was at rest with its mod-high side closed (VREFP 0.4998 V, VREFN 0.2001 V,
+   fbp 0.2004 V, fbn 0.4992 V). The comparator had just begun to regenerate (outp - outn at
+   +105 mV, node b at 0.15 V and rising), and the step had grown to 3 to 10 ns. That time point
+   did not converge in 200 iterations, nor did any retry down to the smallest step, and the kit's
+   resistors on the summing nodes and in the op-amp's compensation warned that Newton iterates had
+   left their voltage range. The overlap at the DAC is not the cause. With the non-overlapping DAC
+   the same netlist stopped at 0.108 ms in the same way, and the present netlist stops at
+   1.0875 ms, while with the first DAC it runs through (0.0757% code INL). At tt_1v20_27c with
+   reltol = 1e-3 or trtol = 7, 40 us at +50% stops in a ramp within 2 to 30 us ("trouble with node
+   vrefp") with either drive, without the 20 pF pin capacitors, with the bias replica fed from its
+   own source, with 130 Ohm in series with each reference, with gmin = 1e-10, rshunt = 1e9 or
+   itl4 = 2000. The same runs went through whenever the four switches were replaced by behavioural
+   conductances. No netlist change of the DAC removed the stop, so that corner of the channel row
+   stays open.
 
 Time reversal in the Icarus shim
    With code, VALID and OVER as d_cosim outputs, every channel run printed "time reversal in
