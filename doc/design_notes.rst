@@ -84,12 +84,21 @@ Both sides closed after a rising edge of mod
    makes modb also drove about 100 fF of switch gates. At a rising edge modb fell 0.31 ns after mod
    rose, and for that time fbp and fbn were each joined to both references. At tt_1v20_27c with
    +50% of full scale VREFP dipped 4.2 mV and VREFN rose 4.5 mV at every rising edge, against 0.7
-   and 0.5 mV at a falling edge. Each side's NMOS gates now come from a NOR of its control (mod or
-   modb) and the other side's NMOS gates, and its PMOS gates from an inverter on its NMOS gates. A
-   side closes only after the other side's gates are below the NOR threshold, 127 ps later at tt
-   (183 ps at ss_1v14_0c, 86 ps at ff_1v26_0c), and both pins now move 0.6 mV or less at either
-   edge. The feedback changes 0.26 ns later after a mod edge than before, which lowers the
-   limit-cycle frequency by 0.14 to 0.16%.
+   and 0.5 mV at a falling edge. Each side's NMOS gates now have a driver of their own that pulls
+   down through a strong NMOS (2u/0.13u) and up through a weak, long PMOS (1u/0.3u), so a side opens
+   at once and closes slowly, and its PMOS gates follow through an inverter. The gap between one
+   side's NMOS gates falling through 0.5 V and the other side's rising through 0.5 V is 209 ps
+   after a rising and 130 ps after a falling edge of mod at tt_1v20_27c, and at least 102 ps at
+   ss_1v14_0c, ff_1v26_0c and ff_1v26_85c. The feedback now changes 0.4 ns later after an edge,
+   which lowers the limit-cycle frequency by 0.3%.
+
+Feedback nodes pulled to ground in the gap
+   While both sides are open, fbp and fbn hold only about 20 fF of wire and junction capacitance,
+   and the channel charge of the opening switches pulled them to -18 mV for about 0.2 ns at every
+   edge. Channel runs with such a gap stopped with "timestep too small" at a quiet point of the cycle
+   far more often than with the first drive (see the next section). A cap_cmim of 8.2 by 8.2 um
+   (about 100 fF) on each feedback node now keeps it between 0.12 and 0.50 V. Recharging it moves
+   VREFP and VREFN by 1.8 and 1.6 mV at either edge, without any path between the two pins.
 
 Decoder in the transistor runs
 ------------------------------
@@ -119,15 +128,36 @@ Channel run at ss_1v14_85c stops in a quiet part of the cycle
    +105 mV, node b at 0.15 V and rising), and the step had grown to 3 to 10 ns. That time point
    did not converge in 200 iterations, nor did any retry down to the smallest step, and the kit's
    resistors on the summing nodes and in the op-amp's compensation warned that Newton iterates had
-   left their voltage range. The overlap at the DAC is not the cause. With the non-overlapping DAC
-   the same netlist stopped at 0.108 ms in the same way, and the present netlist stops at
-   1.0875 ms, while with the first DAC it runs through (0.0757% code INL). At tt_1v20_27c with
-   reltol = 1e-3 or trtol = 7, 40 us at +50% stops in a ramp within 2 to 30 us ("trouble with node
-   vrefp") with either drive, without the 20 pF pin capacitors, with the bias replica fed from its
-   own source, with 130 Ohm in series with each reference, with gmin = 1e-10, rshunt = 1e9 or
-   itl4 = 2000. The same runs went through whenever the four switches were replaced by behavioural
-   conductances. No netlist change of the DAC removed the stop, so that corner of the channel row
-   stays open.
+   left their voltage range. The overlap at the DAC is not the cause: the op-amp of commit 24cd1be
+   changed the course of the run, and with the first DAC the same corner now runs through (code INL
+   0.0757% of full scale). Non-overlapping drives with bare feedback nodes made the stop more
+   frequent, always at the onset of regeneration with mod at rest: at 0.108 ms with the old op-amp,
+   at 0.220 ms at tt_1v20_27c and at 1.088 ms and 0.288 ms at ss_1v14_85c. With both sides open, a
+   feedback node holds only 20 fF beside its 200 kOhm resistor, which is the likely reason. The
+   0.108 ms case ran through 0.3 ms once each feedback node had 100 fF.
+
+   The kit's devices are compiled Verilog-A models, which take their voltages from the last Newton
+   iterate, and ngspice retries a failed time point from that iterate. This is the likely reason
+   that no smaller step recovers. At tt_1v20_27c with reltol = 1e-3 or trtol = 7, 40 us at +50%
+   stopped in a ramp in 12 of 13 runs with MOS switches (either drive, without the 20 pF pin
+   capacitors, with the bias replica fed on its own, with 130 Ohm in series with each reference,
+   with gmin = 1e-10, rshunt = 1e9 or itl4 = 2000) and in none of 3 with behavioural switches. The
+   bench settings stay as they are, and any netlist change can move the stop. With the present
+   DAC the channel ran through at tt_1v20_27c (0.0685%) and at ss_1v14_85c (0.0342%).
+Edges hold the time step
+   In a 10 us run at zero input at tt_1v20_27c with the first DAC (581 accepted points a simulated
+   us, 2.1 MHz), each edge of mod took 138 points: 33 while the comparator approached its threshold
+   and regenerated (50 to 0.6 ns before the edge), 67 for its output inverters and the DAC
+   (0.6 ns either side), 31 while the op-amp settled after the feedback step (0.6 to 50 ns after),
+   and 6 on the rest of the ramp. Steps are 5 to 20 ps through the inverter edges. No single element
+   holds the step. Without the 20 pF on the reference pins the count did not change, with the DAC
+   replaced by behavioural conductances it rose 10%, and with the comparator's output inverters
+   replaced by behavioural ones it rose 4%, because a sharper edge costs as many points as a slow
+   one. One point was rejected for every two accepted, and each accepted point took 5 Newton
+   iterations. Looser settings cut the points but not within the reference check: chgtol = 1e-13
+   read 2.589 MHz and trtol = 7 read 3.311 MHz, against 2.096 MHz with the bench settings. The
+   non-overlapping DAC adds a second event to every edge, which costs 23% more points and about 40%
+   more CPU time in the limit-cycle bench.
 
 Time reversal in the Icarus shim
    With code, VALID and OVER as d_cosim outputs, every channel run printed "time reversal in
