@@ -131,17 +131,19 @@ Channel run at ss_1v14_85c stops in a quiet part of the cycle
    left their voltage range. The overlap at the DAC is not the cause: the op-amp of commit 24cd1be
    changed the course of the run, and with the first DAC the same corner now runs through (code INL
    0.0757% of full scale). Non-overlapping drives with bare feedback nodes made the stop more
-   frequent, always at the onset of regeneration with mod at rest: at 0.108 ms with the old op-amp,
-   at 0.220 ms at tt_1v20_27c and at 1.088 ms and 0.288 ms at ss_1v14_85c. With both sides open, a
-   feedback node holds only 20 fF beside its 200 kOhm resistor, which is the likely reason. The
-   0.108 ms case ran through 0.3 ms once each feedback node had 100 fF.
+   frequent: at 0.108 ms with the old op-amp, at 0.220 ms at tt_1v20_27c, and at 1.088 ms and
+   0.288 ms at ss_1v14_85c. The first two, the ones that were saved, again stopped at the onset of
+   regeneration with mod at rest. With both sides open a feedback node holds only 20 fF beside its
+   200 kOhm resistor, which is the likely reason. The 0.108 ms case ran through 0.3 ms once each
+   feedback node had 100 fF.
 
    The kit's devices are compiled Verilog-A models, which take their voltages from the last Newton
    iterate, and ngspice retries a failed time point from that iterate. This is the likely reason
-   that no smaller step recovers. At tt_1v20_27c with reltol = 1e-3 or trtol = 7, 40 us at +50%
-   stopped in a ramp in 12 of 13 runs with MOS switches (either drive, without the 20 pF pin
-   capacitors, with the bias replica fed on its own, with 130 Ohm in series with each reference,
-   with gmin = 1e-10, rshunt = 1e9 or itl4 = 2000) and in none of 3 with behavioural switches. The
+   that no smaller step recovers. At tt_1v20_27c with reltol = 1e-3, trtol = 7, or reltol = 3e-4
+   and trtol = 3, 40 us at +50% stopped in a ramp in 29 of 32 runs with MOS switches (either drive,
+   with or without PMOS, without the 20 pF pin capacitors, with the bias replica fed on its own,
+   with 130 Ohm in series with each reference, with gmin = 1e-10, rshunt = 1e9 or itl4 = 2000) and
+   in none of 3 with behavioural switches. The
    bench settings stay as they are, and any netlist change can move the stop. With the present
    DAC the channel ran through at tt_1v20_27c (0.0685%) and at ss_1v14_85c (0.0342%).
 Edges hold the time step
