@@ -90,7 +90,7 @@ Both sides closed after a rising edge of mod
    side's NMOS gates falling through 0.5 V and the other side's rising through 0.5 V is 209 ps
    after a rising and 130 ps after a falling edge of mod at tt_1v20_27c, and at least 102 ps at
    ss_1v14_0c, ff_1v26_0c and ff_1v26_85c. The feedback now changes 0.4 ns later after an edge,
-   which lowers the limit-cycle frequency by 0.3%.
+   which lowers the limit-cycle frequency by 0.3 to 0.4%.
 
 Feedback nodes pulled to ground in the gap
    While both sides are open, fbp and fbn hold only about 20 fF of wire and junction capacitance,
