@@ -1,7 +1,7 @@
 # device sizes: total width (um), length (um), fingers
 array set size {
     XMT  {48   1    8}
-    XMI  {2.7  1    2}
+    XMI  {2.45 1    2}
     XMD  {1    1    1}
     XMX  {3    1    1}
     XMO  {1    1    1}

@@ -7,9 +7,10 @@
 XMT t vbc vdda vdda sg13_lv_pmos w=48u l=1u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
 
 * input pair in strong inversion, so its overdrive sets the hysteresis
+* 2.45u centres the limit cycle between 1.5 and 3.5 MHz over the corners and crossings, extracted
 * bulk tied to the source, which keeps the tail saturated at ss_1v14_0c
-XMI1 a inn t t sg13_lv_pmos w=2.7u l=1u ng=2 as=0.51p ad=0.92p ps=3.46u pd=6.76u
-XMI2 b inp t t sg13_lv_pmos w=2.7u l=1u ng=2 as=0.51p ad=0.92p ps=3.46u pd=6.76u
+XMI1 a inn t t sg13_lv_pmos w=2.45u l=1u ng=2 as=0.46p ad=0.83p ps=3.21u pd=6.26u
+XMI2 b inp t t sg13_lv_pmos w=2.45u l=1u ng=2 as=0.46p ad=0.83p ps=3.21u pd=6.26u
 
 * diode loads and cross-coupled pair, W ratio 3
 XMD1 a a vssa vssa sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
