@@ -33,20 +33,33 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
+# The channel configuration runs on most of the cores while the others follow one another on
+# two, so that the short configurations finish inside the channel's long runs.
+MAIN_CONFIG := signoff/cowrie.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 # only OPEN and PASS let CI through
 signoff: build layout
-	@for config in $(CONFIGS); do \
-	    signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
-	    verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	@mkdir -p build/logs
+	@signoff run $(MAIN_CONFIG) -j 8 > build/logs/$(notdir $(MAIN_CONFIG:.toml=.log)) 2>&1 & \
+	for config in $(SIDE_CONFIGS); do \
+	    signoff run $$config -j 2 > build/logs/$$(basename $$config .toml).log 2>&1; \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	    log=build/logs/$$(basename $$config .toml).log; \
+	    cat $$log; \
+	    verdict=$$(tail -n 1 $$log); \
 	    case "$$verdict" in \
 	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
-	        *) echo "$$config: $$verdict"; exit 1 ;; \
+	        *) echo "$$config: $$verdict"; status=1 ;; \
 	    esac; \
-	done
+	done; \
+	exit $$status
 
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -57,7 +70,7 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
 	test -s $@
-	$(PYTHON_EXE) layout/extblock.py $@
+	$(PYTHON) layout/extblock.py $@
 
 drc lvs pex: layout
 	@for cell in $(DRAWN); do \

@@ -18,7 +18,7 @@ xmod vdda 0 vinp vinn vrefp vrefn vcm mod modb cowrie_modulator
 .include benches/decoder.inc
 
 .control
-option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20 klu
+option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(diff)
 tran 1n 1400u 0 1u
 .endc

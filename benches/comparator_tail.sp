@@ -21,7 +21,7 @@ xcopy copy xmod.vbc vdda vdda sg13_lv_pmos w=48u l=1u ng=8 as=8.1p ad=9.9p ps=64
 vcopy copy 0 0.8
 
 .control
-option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20 klu
+option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(vdda) v(xmod.xcmp.t) @n.xcopy.nsg13_lv_pmos[vdss]
 tran 1n 30u 0 1u
 let tail_vds = v(vdda) - v(xmod.xcmp.t)

@@ -25,7 +25,7 @@ xopamp_load copy_l xmod.xint.xamp.vref 0 0 sg13_lv_nmos w=8u l=12u ng=2 as=2.4p 
 vopamp_load copy_l 0 0.4
 
 .control
-option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20 klu
+option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(vdda) v(xmod.xcmp.t) v(xmod.xint.xamp.tail) v(xmod.xint.xamp.midp) v(xmod.xint.xamp.midn)
 + v(xmod.xint.xamp.cmtailp) v(xmod.xint.xamp.cmtailn) v(xmod.xbias.xreplica.x) @n.xmod.xbias.xreplica.xmk.nsg13_lv_nmos[vdss]
 + @n.xcomparator_tail.nsg13_lv_pmos[vdss] @n.xopamp_tail.nsg13_lv_pmos[vdss] @n.xcmfb_tail.nsg13_lv_pmos[vdss] @n.xopamp_load.nsg13_lv_nmos[vdss]

@@ -16,7 +16,7 @@ cload mod 0 5f
 .ic v(xmod.xcmp.a)=0.6 v(xmod.xcmp.b)=0.1
 
 .control
-option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20 klu
+option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(mod) i(vsupply)
 tran 1n 30u 0 1u
 wrdata limit_cycle.txt v(mod) i(vsupply)

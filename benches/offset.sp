@@ -15,7 +15,7 @@ cload mod 0 5f
 .ic v(xmod.xcmp.a)=0.6 v(xmod.xcmp.b)=0.1
 
 .control
-option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20 klu
+option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(mod)
 tran 1n 10u 0 1u
 wrdata offset.txt v(mod)

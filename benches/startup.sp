@@ -18,7 +18,7 @@ xprobe probe xmod.vbp vdda vdda sg13_lv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u p
 vprobe probe 0 0.35
 
 .control
-option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20 klu
+option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(mod) i(vprobe)
 tran 1n 60u 0 1u
 wrdata startup.txt v(mod) i(vprobe)
