@@ -11,6 +11,7 @@ from cowrie_meas.dynamic import sine_fit
 TONE = 1e3
 MIN_CODES = 20
 DECK = Path("benches/tone.sp")
+DECODER = Path("benches/decoder.inc")
 
 # The record is simulated as two segments side by side, each from power-up, so that its wall time
 # is halved. The second segment's source starts 1.25 ms (450 degrees) later in the tone, and its
@@ -20,18 +21,21 @@ SEGMENTS = [(0.0, 0.0), (1.25e-3, 450.0)]
 root = Path.cwd()
 folder = Path(os.environ["SIGNOFF_DIR"])
 title, body = DECK.read_text().split("\n", 1)
-if ".param start_phase=0\n" not in body:
-    sys.exit(f"{DECK}: no start_phase parameter")
+if ".param start_phase=0\n" not in body or f".include {DECODER}\n" not in body:
+    sys.exit(f"{DECK}: no start_phase parameter or no decoder")
 
 runs = []
 for index, (_, phase) in enumerate(SEGMENTS):
     segment = folder / f"segment_{index}"
     segment.mkdir(exist_ok=True)
+    # ngspice reads an included file as it is, so the decoder's lines are placed in the deck with
+    # the project's root filled in
     deck = (
         f"{title} (segment {index})\n"
         f".include {os.environ['SIGNOFF_HEADER']}\n"
         f".include {os.environ['SIGNOFF_NETLIST']}\n"
-        + body.replace(".param start_phase=0\n", f".param start_phase={phase:g}\n").replace("$ROOT", str(root))
+        + body.replace(".param start_phase=0\n", f".param start_phase={phase:g}\n")
+        .replace(f".include {DECODER}\n", DECODER.read_text().replace("$ROOT", str(root)))
     )
     (segment / "segment.sp").write_text(deck)
     log = open(segment / "segment.log", "w")
@@ -42,7 +46,8 @@ for segment, log, process in runs:
     process.wait()
     log.close()
     text = (segment / "segment.log").read_text()
-    if process.returncode or "Timestep too small" in text or "simulation(s) aborted" in text or "rror" in text:
+    trouble = ("Timestep too small", "simulation(s) aborted", "rror", "Unable to open", "mismatched XSPICE")
+    if process.returncode or any(word in text for word in trouble):
         failed.append(segment.name)
 if failed:
     sys.exit(f"ngspice failed in {', '.join(failed)}; see segment.log there")

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut of the channel was built, with its cause and the fix
-that was taken. Figures come from schematic runs in ngspice at the corner named.
+Each entry is a failure met while the channel was built, drawn and extracted, with its cause and
+the fix that was taken. Figures come from ngspice runs at the corner named, of the schematic unless
+the entry says that the core was extracted.
 
 Kit and simulator
 -----------------
@@ -56,6 +57,28 @@ Phase margin of 52 degrees at the fast corners
    The gate capacitance of a wide second-stage NMOS loaded the first-stage outputs. A 4u/1u device
    raised the fast-corner margins to 60 degrees or more.
 
+CMFB margin lost to the input pair's well
+   With the input pair's bulk on ``tail``, the pair's n-well hangs on that node, and no MOS model
+   carries the well's capacitance to the substrate (Magic's extraction for this kit carries none
+   either). Every PMOS well of the op-amp is now on VDDA, and the tail XM3 still keeps 175 mV over
+   its vdsat at ss_1v14_0c on the extracted core. The body effect of the pair alone cost 1.3 degrees
+   of CMFB margin at ff_1v26_85c (57.7 to 56.4 degrees).
+
+CMFB crossover next to the vcmfb pole
+   The CMFB loop crossed 0 dB at 7.2 MHz with 124 degrees of lag, which grew by 23 degrees from
+   there to 10 MHz. The sense pairs XM15 to XM18 ran in weak inversion (3u/1u), which gives the
+   largest gm for their 0.7 uA. They are now 2u/2u in moderate inversion, which lowers the loop
+   gain and moves the crossover away from the vcmfb pole. A 1u/3u pair gave 79 degrees but left
+   the CMFB tails XM13 and XM14 29 mV into triode at ss_1v14_85c on the extracted core, because
+   the pairs' Vsg grew with their wells on VDDA. With 2u/2u the tails keep 61 mV over vdsat there.
+
+Differential margin of 62 degrees at the fast corners
+   A Miller capacitor of 0.38 pF (16 by 16 um) in place of 0.32 pF, with the nulling resistor
+   lengthened from 30 to 35 um (about 18 kOhm), raised the differential margin at ff_1v26_85c from
+   61.6 to 71 degrees. Longer nulling resistors (40 and 50 um) placed the zero too low and cost
+   margin (59.8 and 42.8 degrees). The op-amp's unity-gain frequency in place stays above 29 MHz at
+   ss_1v14_85c.
+
 Comparator
 ----------
 
@@ -67,14 +90,43 @@ Hysteresis stuck at the weak-inversion floor
 
 Tail headroom
    A strongly inverted pair at a 0.35 V common mode leaves little voltage across the tail at
-   ss_1v14_0c. The pair's bulk is tied to its common source, which removes the body effect and left
-   0.28 V across the tail at that corner.
+   ss_1v14_0c. The pair's bulk is tied to its common source, which removes the body effect. The
+   first cut's tail had 0.232 V across it against a vdsat of 0.146 V at that corner (not 0.28 V as
+   this note once said).
 
 Limit-cycle frequency above 3.5 MHz at ff_1v26_85c
    With a 3u/0.5u pair the limit cycle ran at 1.75 MHz at ss_1v14_0c and 3.63 MHz at ff_1v26_85c.
    The spread (2.07) fits the limit's 2.33, but the centre was high, because the pair sits in
    moderate inversion and its hysteresis grows only as the 0.26 power of the replica current instead
    of the square root. Narrowing the pair to 2.25u/0.5u raised the hysteresis and centred the range.
+
+Hysteresis does not follow the replica current across process
+   The replica tail current at ff_1v26_85c is 2.1 times that at ss_1v14_0c, but the first cut's
+   hysteresis rose by only 11% between them (181 to 201 mV full width), against 1.6 times for a
+   square-law pair with the kit's beta at those corners. At one corner the hysteresis grows as the
+   0.37 power of the tail current, and the faster devices of the ff corner take most of the rest
+   back. The hysteresis part of the period spread by 2.23 between those corners, close to the
+   spread of R times C (2.48), and only the loop delay (25 ns at the slow corners against 17 ns at
+   the fast ones) pulled the whole range in to 2.06. Longer input devices (up to 6u/3u), shorter
+   loads (0.5 um) and a tail at lower current density each moved the spread by 1 to 3%. The range
+   is therefore centred rather than narrowed: the input pair is 2.45u/1u, and on the extracted core
+   the limit cycle runs from 1.595 MHz (ss_1v14_0c) to 3.260 MHz (ff_1v26_85c) and 3.286 MHz at the
+   crossing ff_bcs_1v14_85c, 6.3% and 6.5% inside the two ends of the range. The 8% that the
+   review aimed at would need a spread of 1.99 or less after extraction.
+
+Comparator tail in triode with ss devices and bcs resistors
+   At ss_bcs_1v14_85c the replica current is at its highest while the pair's Vsg is at its
+   largest, and the tail XMT had 0.201 V across it against a vdsat of 0.212 V. The tail now runs
+   at a third of its former current density: 48u in eight fingers, mirrored from a replica output
+   XMM of half the sink's width and a vbc diode XMC of 8 um. The input pair became 2.7u/1u to keep
+   the hysteresis, and later 2.45u/1u to centre the range. The tail keeps 118 mV over its vdsat
+   there at the -1 dBFS peaks, in the crossing runs.
+
+Limit cycle after extraction
+   Extraction lowered the limit-cycle frequency by 3.1% at ss_1v14_0c (1.646 to 1.595 MHz) and by
+   2.0% at ff_1v26_85c (3.327 to 3.260 MHz), mostly through the op-amp's input and first-stage
+   nodes (15 to 22 fF each) and the comparator's tail (13 fF). The pair width was chosen on the
+   extracted core.
 
 DAC
 ---
@@ -104,48 +156,42 @@ Decoder in the transistor runs
 ------------------------------
 
 Timestep too small in long runs
-   Long runs stopped with "timestep too small" at a step of 6.25e-21 s (5 ns maximum step) or
-   2.5e-21 s (2 ns), between 15 us and 1.5 ms into the run, in analog benches ("trouble with node
-   vrefp") and more often in runs with the clock and mod bridge, with or without the decoder
-   instance, with gear or trapezoidal integration and with or without KLU. The step is cut by 8
-   each time a time point fails to converge in itl4 iterations, and once it is near 1e-15 s the
-   20 pF on the reference pins turns every rounding error of their voltage into more current than
-   the convergence test allows, so the run cannot recover. Every transient bench now allows 200
-   Newton iterations a time point (itl4), gives a maximum step of 1 us, so that ngspice's smallest
-   step (1e-11 of the maximum) stays far above the rounding of the time itself, and holds its
-   accuracy with trtol = 1, the value that XSPICE would force anyway. On a scratch run at +50% of
-   full scale these settings read the duty cycle 0.749534 against 0.749533 and the frequency 0.2%
-   low, against a 1 ns maximum step at reltol = 1e-4, in 58% of its CPU time. In the CI run of
-   commit 230857b every analog bench ran through at every corner, and so did the tone and four of
-   the five channel runs. The channel run at ss_1v14_85c still stopped after 0.97 ms, as the next
-   note describes.
+   Long runs stopped with "timestep too small" between 15 us and 1.5 ms into the run, at a time
+   point of a few ns near the onset of regeneration in the comparator, and no retry down to the
+   smallest step converged ("trouble with node vrefp" or "cause unrecorded"). The kit's devices are
+   compiled Verilog-A models, which take their voltages from the last Newton iterate, and ngspice
+   retries a failed time point from that iterate instead of from the last accepted solution. With
+   200 Newton iterations allowed a time point (itl4 = 200, the first cut's setting), a failed
+   attempt wandered far enough that the kit's resistors warned that their voltages had left their
+   range, and no smaller step came back from there. With itl4 = 20 a failed attempt gives up before
+   it wanders, and the retry at a smaller step converges. Five runs that had stopped with
+   itl4 = 200 (limit cycles at tt_1v20_27c and ff_bcs_1v14_85c, the DC steps at ss_1v14_0c, a tone
+   segment at tt_1v20_27c and a channel slice at ss_1v14_85c, all on the extracted core) ran through
+   with itl4 = 10 or 20, and the limit cycle at tt_1v20_27c read the same duty cycle and frequency
+   (0.500062 and 2.2037 MHz, against 2.1994 MHz with reltol = 1e-5 and a 0.5 ns maximum step). The
+   1 us maximum step and trtol = 1 stay, the latter being the value that XSPICE forces in the runs
+   with the decoder.
+
+KLU stops a run that the default solver completes
+   KLU took 12% less CPU time than the default sparse solver on a limit cycle at tt_1v20_27c, with
+   the same figures, but the channel at ss_1v14_85c stopped after 20.9 us with it ("cause
+   unrecorded") and ran through with the sparse solver. The transient benches keep the default
+   solver.
 
 Channel run at ss_1v14_85c stops in a quiet part of the cycle
    A rerun of the netlist of commit 230857b stopped at the same instant, 0.970168 ms, at a step of
    1.25e-18 s with "cause unrecorded". The input was at +40% of full scale and mod had been high for
    0.5 us, so the DAC was at rest with its mod-high side closed (VREFP 0.4998 V, VREFN 0.2001 V,
    fbp 0.2004 V, fbn 0.4992 V). The comparator had just begun to regenerate (outp - outn at
-   +105 mV, node b at 0.15 V and rising), and the step had grown to 3 to 10 ns. That time point
-   did not converge in 200 iterations, nor did any retry down to the smallest step, and the kit's
-   resistors on the summing nodes and in the op-amp's compensation warned that Newton iterates had
-   left their voltage range. The overlap at the DAC is not the cause: the op-amp of commit 24cd1be
-   changed the course of the run, and with the first DAC the same corner now runs through (code INL
-   0.0757% of full scale). Non-overlapping drives with bare feedback nodes made the stop more
-   frequent: at 0.108 ms with the old op-amp, at 0.220 ms at tt_1v20_27c, and at 1.088 ms and
-   0.288 ms at ss_1v14_85c. The first two, the ones that were saved, again stopped at the onset of
-   regeneration with mod at rest. With both sides open a feedback node holds only 20 fF beside its
-   200 kOhm resistor, which is the likely reason. The 0.108 ms case ran through 0.3 ms once each
-   feedback node had 100 fF.
+   +105 mV, node b at 0.15 V and rising), and the step had grown to 3 to 10 ns. That time point did
+   not converge in 200 iterations, nor did any retry down to the smallest step. The overlap at the
+   DAC is not the cause. Non-overlapping drives with bare feedback nodes made the stop more
+   frequent (at 0.108 ms, 0.220 ms, 0.288 ms and 1.088 ms in four runs), and the 0.108 ms case ran
+   through 0.3 ms once each feedback node had 100 fF. At tt_1v20_27c with reltol = 1e-3, trtol = 7,
+   or reltol = 3e-4 and trtol = 3, 40 us at +50% stopped in a ramp in 29 of 32 runs with MOS
+   switches and in none of 3 with behavioural switches. The cause is the retry from the last
+   iterate described above.
 
-   The kit's devices are compiled Verilog-A models, which take their voltages from the last Newton
-   iterate, and ngspice retries a failed time point from that iterate. This is the likely reason
-   that no smaller step recovers. At tt_1v20_27c with reltol = 1e-3, trtol = 7, or reltol = 3e-4
-   and trtol = 3, 40 us at +50% stopped in a ramp in 29 of 32 runs with MOS switches (either drive,
-   with or without PMOS, without the 20 pF pin capacitors, with the bias replica fed on its own,
-   with 130 Ohm in series with each reference, with gmin = 1e-10, rshunt = 1e9 or itl4 = 2000) and
-   in none of 3 with behavioural switches. The
-   bench settings stay as they are, and any netlist change can move the stop. With the present
-   DAC the channel ran through at tt_1v20_27c (0.0685%) and at ss_1v14_85c (0.0342%).
 Edges hold the time step
    In a 10 us run at zero input at tt_1v20_27c with the first DAC (581 accepted points a simulated
    us, 2.1 MHz), each edge of mod took 138 points: 33 while the comparator approached its threshold
@@ -189,3 +235,64 @@ Bias
 Replica resistor length
    The replica resistor was first drawn 141 um long, which is 208.6 kOhm in ngspice against the
    integrator's 200 kOhm. It now uses the integrator's own unit (w = 1 um, l = 135.2 um).
+
+Replica amplifier output stage in triode at ff_1v26_85c
+   At ff_1v26_85c the sink XMK needs only 0.12 V of gate voltage, which pulled the amplifier's
+   output below the vdsat of its NMOS load XML2 (0.123 V against 0.209 V). The loop gain fell to
+   27 dB, the replica resistor's far end settled at 0.18 V instead of VREFN, and the replica
+   current was 7% high. The loads XML1 and XML2 are now 4u/4u, which lowers their vdsat, the loop
+   gain there is 35 dB, and XMK keeps 54 mV over its vdsat. A wider or longer XMK did not help,
+   because its vdsat stays near 0.14 V in weak inversion at 85 C while its drain is held at VREFN.
+
+Replica loop could not be opened
+   The replica loop closed inside ``cowrie_bias``, so no testbench could break it. The loop is now
+   the subcircuit ``cowrie_bias_replica``, whose amplifier output (drive) and the gates that it
+   controls (sink) are separate ports, joined at g in ``cowrie_bias``. Its phase margin is 79 to 81
+   degrees at every corner and crossing.
+
+Layout
+------
+
+Gate bar of the device generator too close to the drain straps
+   The generator's joined-gate bar sits 0.15 um from the outer drain and source metal2 (M2.b), and
+   it is drawn on single-finger devices too. Gates are left apart and each is tied by its own stub.
+
+Poly resistors without EXTBlock
+   Magic writes rppd without EXTBlock (111/0), so LVS saw no resistor. A KLayout step after Magic
+   (``layout/extblock.py``) adds EXTBlock over the resistor poly, grown by 0.18 um.
+
+Mirrored columns shorted an output
+   XM23's fingers were placed with the left-hand column indices, which shorted outn to vssa in LVS.
+   Devices on the right-hand side use mirrored indices.
+
+Narrow cross-coupled fingers cut the hysteresis
+   Drawing XMX as two 1.5 um fingers instead of one 3 um finger cut the hysteresis from 182.6 to
+   160.3 mV at ss_1v14_0c, because narrow fingers change the current ratio against the 1 um diode
+   loads. XMX is one 3 um finger, as in the schematic. The input pair is drawn in two fingers a
+   device for its A B B A pattern, and the schematic carries ng = 2 so that both agree.
+
+Coupling from a bias track into the summing node
+   The vb1 track next to inp coupled 2.0 fF onto inp and 0.015 fF onto inn. A free track between
+   them cut the coupling to 0.63 fF.
+
+Simulation cost
+---------------
+
+Extracted core costs 60% more a time point
+   The extracted netlists carry every finger as a device of its own (42 devices in the op-amp and
+   28 in the comparator, against 23 and 17 in the schematics) and 182 wiring capacitors. At
+   tt_1v20_27c a 30 us limit cycle took the same 17,025 time points as the schematic and 101 CPU s
+   against 63 s. The signoff extraction does not merge parallel fingers.
+
+Records shorter than they need
+   The offset bench read the same offset from 10 us as from 20 us (within 0.3 uV on four mismatch
+   samples), so each sample runs 10 us. The DC steps read the same duty cycles with 9 us a level
+   as with 14.5 us (within 8e-6 at the levels compared at ss_1v14_0c), which still leaves three
+   whole periods at -80% at the slowest corner.
+
+Tone record longer than the wall-time budget
+   The 2.9 ms tone that 20 scored codes need took about 2 CPU s a simulated us on the extracted core
+   at tt_1v20_27c, about 96 minutes in one ngspice run. It now runs as two segments side by side,
+   each from power-up, with the second segment's source started 1.25 ms later in the tone and its
+   codes placed 1.25 ms later. Each segment scores 10 codes, and the codes of both are fitted
+   together.
