@@ -20,6 +20,6 @@ xmod vdda 0 vinp vinn vrefp vrefn vcm mod modb cowrie_modulator
 .control
 option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(diff)
-tran 1n 1400u 0 1u
+tran 1n 1400u 0 10n
 .endc
 .end

@@ -23,7 +23,7 @@ vcopy copy 0 0.8
 .control
 option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(vdda) v(xmod.xcmp.t) @n.xcopy.nsg13_lv_pmos[vdss]
-tran 1n 30u 0 1u
+tran 1n 30u 0 10n
 let tail_vds = v(vdda) - v(xmod.xcmp.t)
 let copy_vdsat = @n.xcopy.nsg13_lv_pmos[vdss]
 meas tran positive_min min tail_vds from=5u to=15u

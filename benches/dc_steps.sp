@@ -25,7 +25,7 @@ cload mod 0 5f
 .control
 option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(mod) v(diff)
-tran 1n 163u 0 1u
+tran 1n 163u 0 10n
 wrdata dc_steps.txt v(mod) v(diff)
 .endc
 .end

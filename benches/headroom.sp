@@ -29,7 +29,7 @@ option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(vdda) v(xmod.xcmp.t) v(xmod.xint.xamp.tail) v(xmod.xint.xamp.midp) v(xmod.xint.xamp.midn)
 + v(xmod.xint.xamp.cmtailp) v(xmod.xint.xamp.cmtailn) v(xmod.xbias.xreplica.x) @n.xmod.xbias.xreplica.xmk.nsg13_lv_nmos[vdss]
 + @n.xcomparator_tail.nsg13_lv_pmos[vdss] @n.xopamp_tail.nsg13_lv_pmos[vdss] @n.xcmfb_tail.nsg13_lv_pmos[vdss] @n.xopamp_load.nsg13_lv_nmos[vdss]
-tran 1n 10u 0 1u
+tran 1n 10u 0 10n
 
 let comparator_tail = v(vdda) - v(xmod.xcmp.t)
 let opamp_tail = v(vdda) - v(xmod.xint.xamp.tail)

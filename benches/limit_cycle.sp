@@ -18,7 +18,7 @@ cload mod 0 5f
 .control
 option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(mod) i(vsupply)
-tran 1n 30u 0 1u
+tran 1n 30u 0 10n
 wrdata limit_cycle.txt v(mod) i(vsupply)
 .endc
 .end

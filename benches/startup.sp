@@ -20,7 +20,7 @@ vprobe probe 0 0.35
 .control
 option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(mod) i(vprobe)
-tran 1n 60u 0 1u
+tran 1n 60u 0 10n
 wrdata startup.txt v(mod) i(vprobe)
 .endc
 .end

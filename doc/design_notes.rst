@@ -168,9 +168,17 @@ Timestep too small in long runs
    itl4 = 200 (limit cycles at tt_1v20_27c and ff_bcs_1v14_85c, the DC steps at ss_1v14_0c, a tone
    segment at tt_1v20_27c and a channel slice at ss_1v14_85c, all on the extracted core) ran through
    with itl4 = 10 or 20, and the limit cycle at tt_1v20_27c read the same duty cycle and frequency
-   (0.500062 and 2.2037 MHz, against 2.1994 MHz with reltol = 1e-5 and a 0.5 ns maximum step). The
-   1 us maximum step and trtol = 1 stay, the latter being the value that XSPICE forces in the runs
-   with the decoder.
+   (0.500062 and 2.2037 MHz, against 2.1994 MHz with reltol = 1e-5 and a 0.5 ns maximum step).
+
+   That was not enough. A channel slice at ss_1v14_85c still stopped at 161.9 us with itl4 from 5
+   to 50, and a tone segment that starts at the -1 dBFS peak stopped at 23.3 us with trapezoidal
+   integration. In the second, the step had grown to 400 ns on the slow ramp near the peak, and the
+   next step reached across the whole regeneration of the comparator, whose time constant is about
+   a nanosecond. Newton iterations from the state before the flip cannot find the state after it
+   in one step that long. A maximum step of 10 ns keeps every step within a few regeneration time
+   constants. Both runs then went through, the tone segment took 1% more CPU time and 21% more time
+   points, and the limit cycle at tt_1v20_27c read 2.1402 MHz against 2.1399 MHz with the 1 us
+   maximum step. trtol = 1 stays, the value that XSPICE forces in the runs with the decoder.
 
 KLU stops a run that the default solver completes
    KLU took 12% less CPU time than the default sparse solver on a limit cycle at tt_1v20_27c, with

@@ -7,8 +7,8 @@ and with a behavioural model of an ideal modulator. A second review of the plan,
 added two cases (14 and 15 below). Every case that held was fixed in the plan unless its line says
 otherwise, and no limit was eased.
 
-The last column gives the state of the covering test in the first cut of the channel. Its figures
-come from schematic runs of the CI run named in the README's table of results.
+The last column gives the state of the covering test in the CI run named in the README's table of
+results, with the core (op-amp and comparator) extracted unless the line says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +139,102 @@ come from schematic runs of the CI run named in the README's table of results.
 The stretch SNDR row of 64 dB stays out of reach until the fine delay-line interpolator is built,
 and SNDR falls to about 50 dB at 3 kHz with the first-order correction. Both are stated in the plan
 and are not faults of it.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review, its netlists, benches, measurement code, decoder and
+pending list, with short single-thread runs where a number was needed. Findings 21 and 25 belong to
+the decoder bench and the model, which are built after this table's run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 16
+     - The input pair's n-well hangs on ``tail``, and no model carries its capacitance. With
+       100 fF on ``tail`` and small loads elsewhere standing for extraction, the CMFB margin fell
+       to 53.0 degrees at ff_1v26_85c.
+     - serious
+     - Every PMOS well of the op-amp on VDDA, CMFB sense pairs in moderate inversion for less loop
+       gain, and a larger Miller capacitor. Both margins are above 62 degrees at the fast corners
+       on the schematic.
+     - stability at every corner, extracted; the shift is in the design notes
+     - STATE16
+   * - 17
+     - The limit cycle at ss_1v14_0c, 1.589 MHz on the schematic, falls to about 1.56 MHz with
+       routing capacitance, close to the 1.5 MHz limit.
+     - serious
+     - The range is centred on the extracted core (input pair 2.45u/1u). Narrowing it was tried
+       and moved it by 1 to 3% (design notes), so 8% inside both ends is not reached.
+     - limit_cycle and startup at every corner and crossing, extracted
+     - STATE17
+   * - 18
+     - The DAC makes before it breaks at a rising edge of mod, and the channel run at
+       ss_1v14_85c stops at 0.970168 ms with "timestep too small".
+     - serious
+     - Skewed gate drivers open one side before the other closes (102 ps or more at every
+       corner), with 100 fF on each feedback node. The stop came from ngspice retrying a failed
+       time point from its last Newton iterate, which 200 iterations let wander; the benches now
+       allow 20 (design notes).
+     - channel at ss_1v14_85c
+     - STATE18
+   * - 19
+     - 655 time points a simulated us at tt_1v20_27c, and 13,759 CPU s for the first cut's CI run
+       before extraction.
+     - moderate
+     - Edges hold the step (design notes). Shorter offset and DC-step records, each checked
+       against the longer one, and the tone in two segments side by side. The extracted core costs
+       60% more a time point.
+     - CPU record in the README
+     - STATE19
+   * - 20
+     - Corrected codes next to a step move by up to 4 codes, as large as the channel figures.
+     - moderate
+     - The channel scores each window's duty before the correction (high over total clocks,
+       logged by the testbench monitor with the window's edges).
+     - channel
+     - STATE20
+   * - 21
+     - A rising edge in the same clock as a tick, while an older tick is still armed, leaves the
+       new tick armed, so the next edge closes a one-period window and emits it without OVER.
+     - moderate
+     - The coincident edge must close the older window and take the new tick with a delay of
+       zero, and every code without OVER must span a whole frame.
+     - directed cases in decoder_tb
+     - open: not fixed in the decoder, and decoder_tb is not built
+   * - 22
+     - The tone's SINAD divides the fit residual by N and reads 0.7 dB high with 20 codes.
+     - minor
+     - The residual is divided by its degrees of freedom (N - 3).
+     - tone; a test of the fit on 4000 records with known noise
+     - STATE22
+   * - 23
+     - The replica loop in cowrie_bias has no stability bench.
+     - minor
+     - The loop is a subcircuit of its own, broken at g by a Tian probe, with a row of 55 degrees
+       at every corner.
+     - bias_loop, a row of the project's own configuration, and the crossing runs
+     - STATE23
+   * - 24
+     - Saturation margins of 46 to 86 mV on the comparator tail, the op-amp's loads and the bias
+       sink, and a design note that gave 0.28 V for 0.232 V.
+     - minor
+     - The note is corrected. The comparator tail runs at a third of its density, the replica
+       amplifier's loads are wider, and the CMFB tails were kept out of triode.
+     - headroom at every corner, comparator_tail in the crossing runs
+     - STATE24
+   * - 25
+     - The pending reason for the SNDR row says that the 64 dB stretch also needs the fine
+       delay-line interpolator, which no run shows.
+     - minor
+     - The reason is to give only what stands (the model bench is not built), and the stretch
+       figure is to be recorded once the model runs.
+     - signoff/pending
+     - open: the pending row keeps its old reason until the model is built
