@@ -7,7 +7,7 @@ PYTHON ?= python3
 # the benches' post scripts import the measurement package from here
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build sim mc test pytest signoff layout drc lvs pex model sndr-sweep datasheet clean
+.PHONY: all build sim mc test pytest signoff layout pictures drc lvs pex model sndr-sweep datasheet clean
 
 all: build
 
@@ -18,12 +18,12 @@ build/rtl/cowrie_decoder_monitor.vvp: benches/decoder_monitor.sv rtl/cowrie_deco
 	mkdir -p build/rtl
 	iverilog -g2012 -s cowrie_decoder_monitor -o $@ $^
 
-sim: build
+sim: build layout
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 	signoff sim $(CONFIG) tone --corner $(CORNER)
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
-mc:
+mc: build layout
 	signoff sim $(CONFIG) offset --corner tt_1v20_27c --samples 30 --seed $(SEED)
 
 test: build pytest signoff
@@ -71,6 +71,10 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
 	test -s $@
 	$(PYTHON) layout/extblock.py $@
+
+# the layout pictures in doc/, drawn by KLayout from the GDS
+pictures: layout
+	for cell in $(DRAWN); do $(PYTHON) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
 
 drc lvs pex: layout
 	@for cell in $(DRAWN); do \

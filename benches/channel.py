@@ -1,30 +1,45 @@
 import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
-from cowrie_meas.digital import read_code_log
+from benches.segments import SegmentError, compose, run
+from cowrie_meas.digital import read_window_log
 from cowrie_meas.static import inl_pct
 
-# the levels and steps of the deck's input source
-LEVELS_MV = [-240, -120, 0, 120, 240]
-RAMPS = [(312.6e-6, 312.7e-6), (562.6e-6, 562.7e-6), (812.6e-6, 812.7e-6), (1062.6e-6, 1062.7e-6)]
+DECK = "benches/channel.sp"
+LEVEL = ".param level=-0.24\n"
 
-log = read_code_log(os.path.join(os.environ["SIGNOFF_DIR"], "decoder_codes.txt"))
-if np.any(log.over):
-    raise SystemExit("OVER asserted during the channel run")
+# -80%, -40%, 0, +40% and +80% of full scale, in mV. Each level runs as a segment of its own from
+# power-up, side by side, so that the wall time is that of one level. The decoder's first window
+# (tick at 125 us to tick at 250 us) is counted at a constant input, and its duty is scored as the
+# decoder counted it, before the alignment correction, which takes its slope from neighbouring
+# windows (finding 20 of the design review). The monitor writes each window as it closes, so the
+# segment ends there and not a frame later with the code.
+LEVELS = [-240, -120, 0, 120, 240]
+FIRST_OPEN = 100e-6
 
-# The duty before the alignment correction is scored, because the correction takes its slope
-# from the neighbouring windows, which may straddle a step.
-scored = {level: [] for level in LEVELS_MV}
-for index, (opened, closed, duty) in enumerate(zip(log.opened, log.closed, log.duty)):
-    if any(opened <= stop and closed >= start for start, stop in RAMPS):
-        continue
-    level = LEVELS_MV[sum(opened > stop for _, stop in RAMPS)]
-    scored[level].append(duty)
-    print(f"duty_window_{index:02d} = {duty:.6f}")
+folder = Path(os.environ["SIGNOFF_DIR"])
+try:
+    decks = [
+        (folder / f"segment_{index}", compose(DECK, {LEVEL: f".param level={level * 1e-3:g}\n"}))
+        for index, level in enumerate(LEVELS)
+    ]
+    reruns = run(decks)
+except SegmentError as error:
+    sys.exit(str(error))
 
-empty = [level for level, values in scored.items() if not values]
-if empty:
-    raise SystemExit(f"no window wholly inside the levels {empty} mV")
-means = [np.mean(scored[level]) for level in LEVELS_MV]
-print(f"code_inl_pct = {inl_pct(LEVELS_MV, means):.4f}")
+means = []
+for level, (segment, _) in zip(LEVELS, decks):
+    log = read_window_log(segment / "decoder_windows.txt")
+    # windows after the start-up, which opened on a tick (a time-out opens none)
+    scored = log.duty[log.opened > FIRST_OPEN]
+    if scored.size == 0:
+        sys.exit(f"no counted window after {FIRST_OPEN * 1e6:g} us in {segment.name}")
+    means.append(np.mean(scored))
+    print(f"duty_{level:+d}mv = {means[-1]:.6f}")
+    print(f"windows_{level:+d}mv = {scored.size}")
+
+print(f"segment_reruns = {reruns}")
+print(f"code_inl_pct = {inl_pct(LEVELS, means):.4f}")

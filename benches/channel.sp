@@ -1,13 +1,12 @@
-cowrie channel, five DC levels through the modulator and the decoder
+cowrie channel, one DC level through the modulator and the decoder
 vsupply vdda 0 {vdd}
 .include benches/sources.inc
 .include spice/cowrie_integrator.spice
 .include spice/cowrie_modulator.spice
 
-* -80%, -40%, 0, +40%, +80% of full scale, steps at mid-frame
-vdiff diff 0 pwl(
-+ 0 -0.24 312.6u -0.24 312.7u -0.12 562.6u -0.12 562.7u 0 812.6u 0
-+ 812.7u 0.12 1062.6u 0.12 1062.7u 0.24 1400u 0.24 )
+* the level in V, held from power-up; benches/channel.py sets it per segment
+.param level=-0.24
+vdiff diff 0 {level}
 einp inp_source 0 vol='0.35 + v(diff)/2'
 einn inn_source 0 vol='0.35 - v(diff)/2'
 rinp inp_source vinp 1k
@@ -20,6 +19,8 @@ xmod vdda 0 vinp vinn vrefp vrefn vcm mod modb cowrie_modulator
 .control
 option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(diff)
-tran 1n 1400u 0 10n
+* the first window opens at the first rising edge after the tick at 125 us and closes after the
+* tick at 250 us; 252 us holds the closing edge at the slowest limit cycle (0.63 us period)
+tran 1n 252u 0 10n
 .endc
 .end

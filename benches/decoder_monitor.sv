@@ -11,6 +11,7 @@ module cowrie_decoder_monitor (
     logic        valid;
     logic        over;
     integer      file;
+    integer      windows;
 
     cowrie_decoder decoder (.clk, .rst_n, .mod, .code, .valid, .over);
 
@@ -27,6 +28,7 @@ module cowrie_decoder_monitor (
 
     initial begin
         file      = $fopen("decoder_codes.txt", "w");
+        windows   = $fopen("decoder_windows.txt", "w");
         last_tick = 0.0;
         open_tick = 0.0;
         opened    = 0.0;
@@ -42,6 +44,11 @@ module cowrie_decoder_monitor (
                 closed_queue.push_back($realtime);
                 high_queue.push_back(decoder.count_high);
                 total_queue.push_back(decoder.count_total);
+                // each window also as it closes, a frame before its code, for benches that
+                // score the counted duty and not the code
+                $fdisplay(windows, "%0.3f %0.3f %0.3f %0.3f %0d %0d", open_tick, boundary_tick,
+                          opened, $realtime, decoder.count_high, decoder.count_total);
+                $fflush(windows);
             end
             open_tick = boundary_tick;
             opened    = $realtime;

@@ -200,6 +200,31 @@ Channel run at ss_1v14_85c stops in a quiet part of the cycle
    switches and in none of 3 with behavioural switches. The cause is the retry from the last
    iterate described above.
 
+Stops that no iteration count or step recovers
+   The itl4 and 10 ns settings above did not end the stops. A channel segment at tt_1v20_27c
+   (+40% of full scale, extracted core, with the decoder) stopped at 112.919 us ("cause
+   unrecorded"), and the same deck without the decoder's lines stopped at 66.3255 us ("trouble
+   with node vrefp"), so the decoder is not needed for a stop. The second run stopped at the same
+   instant with itl4 = 5, 10, 20 and 100: no earlier point needed more than five iterations, and at
+   that point no iteration count and no step down to 1.25e-20 s converged. At a step of 1e-20 s
+   every node with capacitance is held by its companion conductance, so an iterate that cannot
+   converge there has left the circuit's equations, and the kit's compiled models take it as
+   their start at every retry. mod was high and steady, the DAC at rest, and the comparator had
+   begun to regenerate (node b from 73 to 120 mV in the last 25 ns, outp - outn at 90 mV), with
+   the step cut from 10 ns to 4.6 ns. The step that failed was about as long as the latch's
+   regeneration time constant, where C/h of the latch nodes cancels their positive-feedback
+   transconductance and the Newton matrix is nearly singular; one Newton step from it lands far
+   outside the supplies. vrefp is the first node in the list that is not a source, which fits all
+   nodes failing together. The same deck ran through that instant to 114 us with a 5 ns or a
+   2 ns maximum step, or with the replica resistor ideal, each a different trajectory. A 40 us
+   run cost 133, 130, 148 and 160 CPU s with 10, 5, 3 and 2 ns maximum steps.
+
+   So a stop is a rare event at some edges, about one in 2,000 to 3,000 simulated us here, and is
+   not removed by a bench setting short of steps below a nanosecond everywhere. The long benches
+   (tone, channel, DC steps, limit cycle and start-up) run through a runner that reruns a stopped
+   run with trapezoidal integration and then with a 5 ns maximum step, which take other time
+   points through the same edge, and prints the number of reruns with the figures.
+
 Edges hold the time step
    In a 10 us run at zero input at tt_1v20_27c with the first DAC (581 accepted points a simulated
    us, 2.1 MHz), each edge of mod took 138 points: 33 while the comparator approached its threshold
@@ -300,7 +325,29 @@ Records shorter than they need
 
 Tone record longer than the wall-time budget
    The 2.9 ms tone that 20 scored codes need took about 2 CPU s a simulated us on the extracted core
-   at tt_1v20_27c, about 96 minutes in one ngspice run. It now runs as two segments side by side,
-   each from power-up, with the second segment's source started 1.25 ms later in the tone and its
-   codes placed 1.25 ms later. Each segment scores 10 codes, and the codes of both are fitted
-   together.
+   at tt_1v20_27c, about 96 minutes in one ngspice run. It now runs as four segments side by side,
+   each from power-up and each 1.01 ms long, with the source of each started five frames (625 us,
+   225 degrees of the tone) after the previous one and its codes placed 625 us later. Each segment
+   scores 5 codes (the first code after reset has no older neighbour for the correction and is not
+   scored, and the last scored code leaves the decoder a frame after its window), and the 20 codes
+   of the four lie on one grid of frames and are fitted together. Four segments cost 7% more CPU
+   time than three (4.04 ms against 3.78 ms simulated) for a fifth less wall time, since the tone
+   starts late among the benches.
+
+Channel record: five levels in one run
+   The channel ran its five levels one after another in a 1.4 ms run. In the CI run of commit
+   49a0c9a (extracted core) it stopped at ff_1v26_85c at 506 us with "timestep too small", and the
+   other corners were still running when the bench's 80 minutes ran out, with eight cores shared by
+   all benches. Each level now runs as a segment of its own from power-up, 252 us long, side by side.
+   The decoder's first window (tick at 125 us to tick at 250 us) lies wholly at the level, and the
+   testbench monitor writes each window's counts as it closes, so the run ends there and not a frame
+   later with the code. That is 1.26 ms a corner instead of 1.4 ms, in the wall time of 252 us.
+
+Rerun of a stopped run
+   A segment of the tone or the channel, or a run of the DC steps, limit cycle or start-up, that
+   stops with "timestep too small" is run again with trapezoidal integration, and if that stops,
+   with trapezoidal integration and a 5 ns maximum step. Each takes other time points through the
+   same instant. On the 30 us limit cycle at tt_1v20_27c (extracted core) both read 2.1391 MHz
+   against 2.1402 MHz with the first settings (0.05%), and all three read a duty cycle of 0.50008
+   at zero input. A third stop fails the bench. The number of reruns is printed with the bench's figures
+   (segment_reruns, reruns).

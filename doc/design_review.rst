@@ -180,9 +180,12 @@ the decoder bench and the model, which are built after this table's run.
        ss_1v14_85c stops at 0.970168 ms with "timestep too small".
      - serious
      - Skewed gate drivers open one side before the other closes (102 ps or more at every
-       corner), with 100 fF on each feedback node. The stop came from ngspice retrying a failed
-       time point from its last Newton iterate, which 200 iterations let wander; the benches now
-       allow 20 (design notes).
+       corner), with 100 fF on each feedback node. The overlap was not the cause of the stop. A
+       step about as long as the comparator's regeneration time constant, at the onset of
+       regeneration, leaves Newton's matrix nearly singular; no iteration count or smaller step
+       recovers, because the kit's compiled models restart from the last iterate (design notes).
+       Such stops remain rare events, so the long benches rerun a stopped run with other time
+       points (trapezoidal integration, then a 5 ns maximum step) and print the count.
      - channel at ss_1v14_85c
      - STATE18
    * - 19
@@ -190,8 +193,8 @@ the decoder bench and the model, which are built after this table's run.
        before extraction.
      - moderate
      - Edges hold the step (design notes). Shorter offset and DC-step records, each checked
-       against the longer one, and the tone in two segments side by side. The extracted core costs
-       60% more a time point.
+       against the longer one; the tone in four segments and the channel in five one-level
+       segments, side by side. The extracted core costs 60% more a time point.
      - CPU record in the README
      - STATE19
    * - 20

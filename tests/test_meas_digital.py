@@ -1,6 +1,6 @@
 import pytest
 
-from cowrie_meas.digital import read_code_log
+from cowrie_meas.digital import read_code_log, read_window_log
 
 # two windows of a 30% square wave, as the monitor writes them, and an OVER frame
 LOG = (
@@ -58,3 +58,32 @@ def test_missing_and_empty_fail(tmp_path):
         read_code_log(tmp_path / "absent.txt")
     with pytest.raises(ValueError):
         read_code_log(write(tmp_path, "\n"))
+
+
+WINDOWS = (
+    "125099.415 250091.415 125361.117 250360.929 9598 32002\n"
+    "250091.415 375083.415 250360.929 375360.741 9600 32001\n"
+)
+
+
+def test_windows_as_they_close(tmp_path):
+    path = tmp_path / "decoder_windows.txt"
+    path.write_text(WINDOWS)
+    log = read_window_log(path)
+    assert log.closed == pytest.approx([250.360929e-6, 375.360741e-6])
+    assert log.duty == pytest.approx([9598 / 32002, 9600 / 32001])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "125099.415 250091.415 125361.117 250360.929 9598\n",
+    "125099.415 250091.415 125361.117 250360.929 95x8 32002\n",
+    "125099.415 250091.415 125361.117 250360.929 32003 32002\n",
+    "125099.415 250091.415 250360.929 125361.117 9598 32002\n",
+    WINDOWS.splitlines(True)[1] + WINDOWS.splitlines(True)[0],
+])
+def test_bad_window_lines_raise(tmp_path, text):
+    path = tmp_path / "decoder_windows.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_window_log(path)
