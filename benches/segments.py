@@ -46,11 +46,12 @@ def compose(deck, replacements=None):
     )
 
 
-def _start(folder, text):
+def _start(folder, text, niceness):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "segment.sp").write_text(text)
     log = open(folder / "segment.log", "w")
-    return log, subprocess.Popen(["ngspice", "-b", "segment.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    command = ["nice", "-n", str(niceness), "ngspice", "-b", "segment.sp"]
+    return log, subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
 def _failed(folder, process):
@@ -58,13 +59,16 @@ def _failed(folder, process):
     return process.returncode != 0 or any(word in text for word in TROUBLE)
 
 
-def run(segments):
+def run(segments, niceness=10):
     """Runs each (folder, deck text) side by side, one ngspice thread each. A segment that stops is
-    run again with each retry in turn; a stop in the last raises. Returns the number of reruns."""
+    run again with each retry in turn; a stop in the last raises. Returns the number of reruns.
+    The runs yield the processor to a bench of lower niceness: the tone, whose record is the
+    longest, runs at 0 and the others at 10, so that it takes its cores once it starts, although
+    signoff starts it last."""
     pending = [(folder, text, "gear") for folder, text in segments]
     reruns = 0
     for attempt in range(len(RETRIES) + 1):
-        started = [(folder, text, name, *_start(folder, text)) for folder, text, name in pending]
+        started = [(folder, text, name, *_start(folder, text, niceness)) for folder, text, name in pending]
         pending = []
         for folder, text, name, log, process in started:
             process.wait()

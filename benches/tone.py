@@ -26,7 +26,7 @@ try:
         (folder / f"segment_{index}", compose(DECK, {START: f".param start_phase={phase:g}\n"}))
         for index, (_, phase) in enumerate(SEGMENTS)
     ]
-    reruns = run(decks)
+    reruns = run(decks, niceness=0)
 except SegmentError as error:
     sys.exit(str(error))
 
