@@ -1,5 +1,6 @@
 import os
 import subprocess
+import time
 from pathlib import Path
 
 DECODER = Path("benches/decoder.inc")
@@ -8,11 +9,14 @@ FIRST = "method=gear"
 MAX_STEP = " 0 10n\n"
 
 # A run that stops with "timestep too small" is run again with other time points through the same
-# instant: trapezoidal integration, then the same with a maximum step of 5 ns. Both read the limit
-# cycle within 0.05% of the first settings (design notes).
+# instant, each rerun from the deck as written: a 2 ns maximum step with Gear and then trapezoidal
+# integration (both ran through the segment at ff_1v26_85c that stopped with every earlier
+# setting), a 5 ns step, and trapezoidal integration with the 10 ns step (design notes).
 RETRIES = (
+    ("gear2n", lambda text: text.replace(MAX_STEP, " 0 2n\n")),
+    ("trap2n", lambda text: text.replace(MAX_STEP, " 0 2n\n").replace(FIRST, "method=trap")),
+    ("gear5n", lambda text: text.replace(MAX_STEP, " 0 5n\n")),
     ("trap", lambda text: text.replace(FIRST, "method=trap")),
-    ("step5n", lambda text: text.replace(MAX_STEP, " 0 5n\n")),
 )
 
 
@@ -61,24 +65,31 @@ def _failed(folder, process):
 
 def run(segments, niceness=10):
     """Runs each (folder, deck text) side by side, one ngspice thread each. A segment that stops is
-    run again with each retry in turn; a stop in the last raises. Returns the number of reruns.
-    The runs yield the processor to a bench of lower niceness: the tone, whose record is the
-    longest, runs at 0 and the others at 10, so that it takes its cores once it starts, although
-    signoff starts it last."""
-    pending = [(folder, text, "gear") for folder, text in segments]
+    run again at once with each retry in turn; a stop in the last raises. Returns the number of
+    reruns. The runs yield the processor to a bench of lower niceness: the tone, whose record is
+    the longest, runs at 0 and the others at 10, so that it takes its cores once it starts,
+    although signoff starts it last."""
+    running = [(folder, text, 0, *_start(folder, text, niceness)) for folder, text in segments]
     reruns = 0
-    for attempt in range(len(RETRIES) + 1):
-        started = [(folder, text, name, *_start(folder, text, niceness)) for folder, text, name in pending]
-        pending = []
-        for folder, text, name, log, process in started:
-            process.wait()
+    while running:
+        time.sleep(1)
+        still = []
+        for folder, text, attempt, log, process in running:
+            if process.poll() is None:
+                still.append((folder, text, attempt, log, process))
+                continue
             log.close()
             if not _failed(folder, process):
                 continue
+            name = "gear" if attempt == 0 else RETRIES[attempt - 1][0]
             (folder / "segment.log").rename(folder / f"segment_{name}.log")
             if attempt == len(RETRIES):
+                for *_, other in still + running:
+                    if other.poll() is None:
+                        other.kill()
                 raise SegmentError(f"{folder.name} stopped in every retry; see its segment_*.log")
-            retry_name, change = RETRIES[attempt]
-            pending.append((folder, change(text), retry_name))
-        reruns += len(pending)
+            rerun = RETRIES[attempt][1](text)
+            still.append((folder, text, attempt + 1, *_start(folder, rerun, niceness)))
+            reruns += 1
+        running = still
     return reruns

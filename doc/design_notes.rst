@@ -111,7 +111,7 @@ Hysteresis does not follow the replica current across process
    loads (0.5 um) and a tail at lower current density each moved the spread by 1 to 3%. The range
    is therefore centred rather than narrowed: the input pair is 2.45u/1u, and on the extracted core
    the limit cycle runs from 1.595 MHz (ss_1v14_0c) to 3.260 MHz (ff_1v26_85c) and 3.286 MHz at the
-   crossing ff_bcs_1v14_85c, 6.3% and 6.5% inside the two ends of the range. The 8% that the
+   crossing ff_bcs_1v14_85c, 6.3% and 6.1% of the limits inside the two ends of the range. The 8% that the
    review aimed at would need a spread of 1.99 or less after extraction.
 
 Comparator tail in triode with ss devices and bcs resistors
@@ -219,11 +219,13 @@ Stops that no iteration count or step recovers
    2 ns maximum step, or with the replica resistor ideal, each a different trajectory. A 40 us
    run cost 133, 130, 148 and 160 CPU s with 10, 5, 3 and 2 ns maximum steps.
 
-   So a stop is a rare event at some edges, about one in 2,000 to 3,000 simulated us here, and is
-   not removed by a bench setting short of steps below a nanosecond everywhere. The long benches
-   (tone, channel, DC steps, limit cycle and start-up) run through a runner that reruns a stopped
-   run with trapezoidal integration and then with a 5 ns maximum step, which take other time
-   points through the same edge, and prints the number of reruns with the figures.
+   So a stop is an event at some edges: four in the 6.3 ms of channel segments of the CI run of
+   commit bd9e89c, three of them in the 1.26 ms at ff_1v26_85c, and none in its 4.04 ms of tone
+   or 1.8 ms of DC steps, limit cycles and start-ups. A 2 ns maximum step in every run would cost
+   about 20% more CPU time and was not shown to remove it. The long benches (tone, channel, DC
+   steps, limit cycle and start-up) run through a runner that reruns a stopped run at once with
+   other settings, which take other time points through the same edge (see "Rerun of a stopped
+   run"), and prints the number of reruns with the figures.
 
 Edges hold the time step
    In a 10 us run at zero input at tt_1v20_27c with the first DAC (581 accepted points a simulated
@@ -308,6 +310,53 @@ Coupling from a bias track into the summing node
    The vb1 track next to inp coupled 2.0 fF onto inp and 0.015 fF onto inn. A free track between
    them cut the coupling to 0.63 fF.
 
+Operating points at the extreme corners
+   The devices that finding 24 of the design review names, at zero input on the extracted core,
+   from ``signoff sim`` runs of the headroom bench on the netlists of commit 97dcca6: the least
+   Vds over 5 to 10 us of the limit cycle, and the saturation voltage that the model gives a copy
+   of the device at the same gate voltage (largest over the same time). Volts, margins in mV.
+
+   ======================  =========  =========  ======  =========  ==========  ======
+   device                  Vds ss0    vdsat ss0  margin  Vds ff85   vdsat ff85  margin
+   ======================  =========  =========  ======  =========  ==========  ======
+   comparator tail XMT     0.2717     0.1012     170.6   0.4484     0.1392      309.2
+   op-amp tail XM3         0.3028     0.1278     175.0   0.4947     0.1820      312.7
+   CMFB tails XM13, XM14   0.2252     0.1280     97.3    0.3832     0.1825      200.7
+   op-amp loads            0.3930     0.1648     228.3   0.3257     0.2612      64.5
+   bias sink XMK           0.1992     0.1054     93.8    0.1974     0.1437      53.7
+   ======================  =========  =========  ======  =========  ==========  ======
+
+   Every device keeps 50 mV or more over its saturation voltage at both corners; the least are
+   the op-amp loads and the bias sink at ff_1v26_85c. At ss_1v14_85c the CMFB tails keep 61.1 mV
+   and the bias sink 60.7 mV. The comparator tail at the -1 dBFS peaks is a row of the crossing
+   runs (99.85 mV at ss_bcs_1v14_85c in the CI run of commit bd9e89c). The headroom bench has no
+   row, so ``signoff run`` does not run it; these figures are from ``signoff sim``.
+
+Schematic and extracted, side by side
+   The limit cycle and both phase margins of the op-amp in the integrator, from ``signoff sim``
+   runs of the netlists of commit 97dcca6 (schematic: ``--schematic``; extracted: the drawn op-amp
+   and comparator from their layout, the bias cell and the DAC from their schematics), and the
+   extracted figures of the CI run of commit bd9e89c. Frequencies in MHz, margins in degrees;
+   a dash is a figure that was not run on the schematic.
+
+   ==================  ==========  =========  ===========  ==========  ===========  ==========
+   corner              LC sch.     LC extr.   PM diff sch  PM diff ex  PM CMFB sch  PM CMFB ex
+   ==================  ==========  =========  ===========  ==========  ===========  ==========
+   ss_1v14_0c          1.6457      1.5951     \-           80.7        \-           75.18
+   ss_1v14_85c         1.7023      1.6625     \-           79.99       \-           73.69
+   tt_1v20_27c         2.1953      2.1402     \-           75.08       \-           71.42
+   ff_1v26_0c          3.024       2.951      71.62        69.45       71.97        68.31
+   ff_1v26_85c         3.327       3.2592     71.53        69.4        70.1         66.42
+   ss_bcs_1v14_85c     2.7538      2.6869     \-           72.46       \-           66.89
+   ff_wcs_1v26_0c      1.8898      1.8447     \-           75.43       \-           75.09
+   ff_bcs_1v14_85c     3.3568      3.286      \-           70.3        \-           66.11
+   ==================  ==========  =========  ===========  ==========  ===========  ==========
+
+   Both margins stay above the aim of 62 degrees at the fast corners on the schematic and after
+   extraction. The limit-cycle range keeps 6.3% above 1.5 MHz and 6.1% below
+   3.5 MHz after extraction, short of the 8% aim (see "Hysteresis does not follow the replica
+   current across process").
+
 Simulation cost
 ---------------
 
@@ -345,9 +394,20 @@ Channel record: five levels in one run
 
 Rerun of a stopped run
    A segment of the tone or the channel, or a run of the DC steps, limit cycle or start-up, that
-   stops with "timestep too small" is run again with trapezoidal integration, and if that stops,
-   with trapezoidal integration and a 5 ns maximum step. Each takes other time points through the
-   same instant. On the 30 us limit cycle at tt_1v20_27c (extracted core) both read 2.1391 MHz
-   against 2.1402 MHz with the first settings (0.05%), and all three read a duty cycle of 0.50008
-   at zero input. A third stop fails the bench. The number of reruns is printed with the bench's figures
-   (segment_reruns, reruns).
+   stops with "timestep too small" is run again at once, from the deck as written, with each of
+   these in turn until one runs through: Gear with a 2 ns maximum step, trapezoidal integration
+   with 2 ns, Gear with 5 ns, and trapezoidal integration with the 10 ns step. A stop in the last
+   fails the bench, and the number of reruns is printed with the bench's figures
+   (segment_reruns, reruns). In the CI run of commit bd9e89c, four channel segments stopped with
+   the first settings (tt_1v20_27c at +40% at 112.919 us, and three at ff_1v26_85c between 142
+   and 205 us); the segment at zero input at ff_1v26_85c stopped again with trapezoidal
+   integration and with trapezoidal integration and a 5 ns step, and failed the bench. Run alone,
+   the same segment ran through with Gear at 2 ns, trapezoidal at 2 ns and Gear at 5 ns, and
+   counted 15975 of 31944, 16002 of 31986 and 15979 of 31943 clocks high in its window (duty
+   0.500094, 0.500281 and 0.500235). Single windows of the same segment thus differ by up to
+   1.9e-4 in duty between settings, 0.04% of full scale when referred to the input, which is the
+   resolution of a channel figure taken from a rerun.
+   On the 30 us limit cycle at tt_1v20_27c (extracted core) the four rerun settings read 2.1408,
+   2.1383, 2.1409 and 2.1391 MHz against 2.1402 MHz with the first settings (0.1% or less), and
+   all five read a duty cycle of 0.50008 at zero input.
+

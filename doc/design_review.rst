@@ -166,7 +166,7 @@ the decoder bench and the model, which are built after this table's run.
        gain, and a larger Miller capacitor. Both margins are above 62 degrees at the fast corners
        on the schematic.
      - stability at every corner, extracted; the shift is in the design notes
-     - STATE16
+     - met: 69.4 and 66.42 degrees at ff_1v26_85c, extracted, in the CI run of commit bd9e89c (71.53 and 70.1 on the schematic)
    * - 17
      - The limit cycle at ss_1v14_0c, 1.589 MHz on the schematic, falls to about 1.56 MHz with
        routing capacitance, close to the 1.5 MHz limit.
@@ -174,7 +174,7 @@ the decoder bench and the model, which are built after this table's run.
      - The range is centred on the extracted core (input pair 2.45u/1u). Narrowing it was tried
        and moved it by 1 to 3% (design notes), so 8% inside both ends is not reached.
      - limit_cycle and startup at every corner and crossing, extracted
-     - STATE17
+     - row met at every corner and crossing (1.5951 to 3.286 MHz, extracted, CI run of commit bd9e89c); the 8% aim is missed, 6.3% and 6.1%
    * - 18
      - The DAC makes before it breaks at a rising edge of mod, and the channel run at
        ss_1v14_85c stops at 0.970168 ms with "timestep too small".
@@ -184,10 +184,10 @@ the decoder bench and the model, which are built after this table's run.
        step about as long as the comparator's regeneration time constant, at the onset of
        regeneration, leaves Newton's matrix nearly singular; no iteration count or smaller step
        recovers, because the kit's compiled models restart from the last iterate (design notes).
-       Such stops remain rare events, so the long benches rerun a stopped run with other time
-       points (trapezoidal integration, then a 5 ns maximum step) and print the count.
+       Such stops remain rare events, so the long benches rerun a stopped run at once with other
+       time points (2 ns and 5 ns maximum steps, Gear and trapezoidal) and print the count.
      - channel at ss_1v14_85c
-     - STATE18
+     - open: the channel at ss_1v14_85c ran through (0.0079%, CI run of commit bd9e89c), but a segment at ff_1v26_85c stopped in all three of its runs there; the runner now tries five settings, and that segment ran through with three of the four new ones when run alone
    * - 19
      - 655 time points a simulated us at tt_1v20_27c, and 13,759 CPU s for the first cut's CI run
        before extraction.
@@ -196,14 +196,14 @@ the decoder bench and the model, which are built after this table's run.
        against the longer one; the tone in four segments and the channel in five one-level
        segments, side by side. The extracted core costs 60% more a time point.
      - CPU record in the README
-     - STATE19
+     - open: 41,883 s of user CPU and 112 minutes of wall time in the CI run of commit bd9e89c, against 10,000 s and 75 minutes
    * - 20
      - Corrected codes next to a step move by up to 4 codes, as large as the channel figures.
      - moderate
      - The channel scores each window's duty before the correction (high over total clocks,
        logged by the testbench monitor with the window's edges).
      - channel
-     - STATE20
+     - met: the channel scores the counted duty of windows at a constant level (CI run of commit bd9e89c)
    * - 21
      - A rising edge in the same clock as a tick, while an older tick is still armed, leaves the
        new tick armed, so the next edge closes a one-period window and emits it without OVER.
@@ -217,14 +217,14 @@ the decoder bench and the model, which are built after this table's run.
      - minor
      - The residual is divided by its degrees of freedom (N - 3).
      - tone; a test of the fit on 4000 records with known noise
-     - STATE22
+     - met: tests/test_meas_dynamic.py passes; the tone read 64.28 dB with 20 codes
    * - 23
      - The replica loop in cowrie_bias has no stability bench.
      - minor
      - The loop is a subcircuit of its own, broken at g by a Tian probe, with a row of 55 degrees
        at every corner.
      - bias_loop, a row of the project's own configuration, and the crossing runs
-     - STATE23
+     - met: 79.15 degrees or more at every corner (CI run of commit bd9e89c)
    * - 24
      - Saturation margins of 46 to 86 mV on the comparator tail, the op-amp's loads and the bias
        sink, and a design note that gave 0.28 V for 0.232 V.
@@ -232,7 +232,7 @@ the decoder bench and the model, which are built after this table's run.
      - The note is corrected. The comparator tail runs at a third of its density, the replica
        amplifier's loads are wider, and the CMFB tails were kept out of triode.
      - headroom at every corner, comparator_tail in the crossing runs
-     - STATE24
+     - met in runs of the headroom bench by signoff sim (50 mV or more over vdsat, design notes); comparator_tail 99.85 mV at ss_bcs_1v14_85c in the CI run of commit bd9e89c. The headroom bench has no row, so signoff run does not run it
    * - 25
      - The pending reason for the SNDR row says that the 64 dB stretch also needs the fine
        delay-line interpolator, which no run shows.

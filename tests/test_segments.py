@@ -50,7 +50,9 @@ def test_a_deck_without_the_settings_that_reruns_change(deck):
 
 def test_reruns_take_other_time_points(deck):
     text = compose(deck)
-    trap = RETRIES[0][1](text)
-    step = RETRIES[1][1](trap)
-    assert "method=trap" in trap and "method=gear" not in trap
-    assert "tran 1n 252u 0 5n" in step and "method=trap" in step
+    reruns = {name: change(text) for name, change in RETRIES}
+    assert "tran 1n 252u 0 2n" in reruns["gear2n"] and "method=gear" in reruns["gear2n"]
+    assert "tran 1n 252u 0 2n" in reruns["trap2n"] and "method=trap" in reruns["trap2n"]
+    assert "tran 1n 252u 0 5n" in reruns["gear5n"]
+    assert "method=trap" in reruns["trap"] and "tran 1n 252u 0 10n" in reruns["trap"]
+    assert len(set(reruns.values()) | {text}) == len(RETRIES) + 1

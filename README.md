@@ -11,7 +11,12 @@ of about 2 MHz at zero input. A 256 MHz decoder measures that duty cycle over wi
 and end on rising edges of mod, so the integrator holds the same state at both ends of a window,
 and divides the high count by the total count to form the code. No period is measured. Each code
 is then moved to its nominal sampling instant by a first-order correction that uses the delay from
-the frame tick to the window edge.
+the frame tick to the window edge. The one-bit DAC opens one side before it closes the other, so the
+reference pins are never joined.
+
+The op-amp and the comparator are drawn in Magic from the kit's device generators, with
+common-centroid input pairs, and every bench simulates their extracted netlists. The bias cell,
+the DAC, the integrating capacitors and the resistors stay schematic with estimated wire loads.
 
 ```
           VREFP VREFN
@@ -30,92 +35,137 @@ VINN ---[R]----+ sum     |->| opamp, C  |----------->| comparator |------>| deco
 
 ## Results
 
-Every figure below comes from one `signoff run` of the schematic (no layout is drawn yet), made by
-`.ci/run` on a clean clone of commit 230857b on 2026-12-20. That run ended SIGNOFF FAIL, because
-the channel bench's scoring script placed the level steps one frame apart instead of two and so
-found no window inside three of the levels. The channel figures below are that run's decoder
-output scored by the corrected script of commit a0cb69d. A worst value is the worst over the
-corners that the row names.
+Every figure below comes from one `.ci/run` on a clean clone of commit bd9e89c on 2026-12-21,
+with an empty HOME. That run ended SIGNOFF FAIL: one channel segment at ff_1v26_85c (zero input)
+stopped in ngspice with "timestep too small" in all three of its runs (see the design notes), so
+the channel row has no figure at that corner in this run. The runner now tries five settings and
+reruns a segment as soon as it stops. Every other configuration passed.
 
-| row (limit) | figure | worst | at | source |
-|---|---|---|---|---|
-| limit-cycle frequency (1.5 to 3.5 MHz) | limit_cycle.freq_mhz | 1.589 and 3.276 | ss_1v14_0c and ff_1v26_85c | schematic |
-| duty-cycle INL over ±80% (0.2% of full scale) | dc_steps.inl_pct | 0.0091 | ff_1v26_0c | schematic |
-| offset sigma, 30 samples (3 mV, stretch 1.5 mV) | offset.offset_mv | 1.06 | tt_1v20_27c | schematic |
-| input noise, 20 Hz to 4 kHz (40 uVrms) | noise.vn_uvrms | 25.7 | ss_1v14_85c | schematic, .noise estimate |
-| differential phase margin (55 degrees) | stability.pm_diff_deg | 62.0 | ff_1v26_85c | schematic |
-| CMFB phase margin (55 degrees) | stability.pm_cmfb_deg | 57.7 | ff_1v26_85c | schematic |
-| analog power (120 uW, typical) | limit_cycle.power_uw | 80.6 | tt_1v20_27c | schematic |
-| start-up oscillation (1.5 to 3.5 MHz) | startup.freq_mhz | 1.589 and 3.276 | ss_1v14_0c and ff_1v26_85c | schematic |
-| start-up bias (0.5 uA) | startup.ibias_ua | 3.69 | ss_1v14_0c | schematic |
-| bias alone after a 10 ms ramp (0.5 uA, own row) | bias_ramp.ibias_ua | 3.69 | ss_1v14_0c | schematic |
-| channel code INL (0.2% of full scale) | channel.code_inl_pct | 0.042 | ff_1v26_85c | schematic, not measured at ss_1v14_85c |
-| tone SINAD at -1 dBFS, 1 kHz (58 dB, typical) | tone.sinad_db | 64.6 (20 scored codes) | tt_1v20_27c | schematic, noiseless transistors |
-| SNDR, model agreement, decoder bench and flow | | | | not built yet |
+In every transistor row, the op-amp and the comparator are simulated from their extracted layout
+and the bias cell and the DAC from their schematics. signoff prints such a row as "met on the
+schematic", because it says "extracted" only when every cell in the bench is drawn; the source
+column below says which. Margin is the distance from the worst figure to the limit, in the row's
+unit. A worst value is the worst over the corners that the row names.
 
-The channel run at ss_1v14_85c stopped in ngspice after 0.97 ms with "timestep too small", so the
-channel row has no figure at that corner and stands in `signoff/pending`. Every row, part and
-planted fault that is not built yet is listed there too.
+Rows of the specification (`signoff/cowrie.toml`, five corners):
 
-Other figures of the same run, at tt_1v20_27c unless stated: op-amp supply current 43.4 uA
-(64.9 uA at ff_1v26_85c), op-amp unity-gain frequency in place 35.7 MHz (29.1 MHz at
-ss_1v14_85c), op-amp DC gain 64.0 dB (61.7 dB at ff_1v26_85c), and duty cycle at zero input
-0.50006.
+| row | limit | worst | at | margin | source |
+|---|---|---|---|---|---|
+| limit-cycle frequency | 1.5 to 3.5 MHz | 1.5951 and 3.2592 MHz | ss_1v14_0c and ff_1v26_85c | 0.095 and 0.241 MHz | extracted core |
+| duty-cycle INL over ±80% | at most 0.2% FS | 0.0086% | ff_1v26_85c | 0.191% | extracted core |
+| offset sigma, 30 samples | at most 3 mV (stretch 1.5) | 0.912 mV | tt_1v20_27c | 2.09 mV | extracted core |
+| input noise, 20 Hz to 4 kHz | at most 40 uVrms | 25.67 uVrms | ss_1v14_85c | 14.3 uVrms | extracted core, .noise estimate |
+| differential phase margin | at least 55 degrees | 69.4 | ff_1v26_85c | 14.4 | extracted core |
+| CMFB phase margin | at least 55 degrees | 66.42 | ff_1v26_85c | 11.4 | extracted core |
+| analog power | at most 120 uW | 69.27 uW | tt_1v20_27c | 50.7 uW | extracted core |
+| start-up oscillation | 1.5 to 3.5 MHz | 1.5951 and 3.2592 MHz | ss_1v14_0c and ff_1v26_85c | 0.095 and 0.241 MHz | extracted core |
+| start-up bias | at least 0.5 uA | 3.686 uA | ss_1v14_0c | 3.19 uA | extracted core |
+| channel code INL | at most 0.2% FS | 0.0335% (four corners) | ff_1v26_0c | 0.167% | extracted core; no figure at ff_1v26_85c in this run |
+| tone SINAD, 1 kHz at -1 dBFS, 20 codes | at least 58 dB | 64.28 dB | tt_1v20_27c | 6.28 dB | extracted core, noiseless transistors |
+| SNDR, model agreement, decoder bench and flow | | | | | not built yet (`signoff/pending`) |
+
+The channel row read 0.0104% at tt_1v20_27c, 0.0194% at ss_1v14_0c, 0.0079% at ss_1v14_85c and
+0.0335% at ff_1v26_0c.
+
+Rows of the project's own (`signoff/cowrie.toml`, `signoff/crossings.toml` at ss_bcs_1v14_85c,
+ff_wcs_1v26_0c and ff_bcs_1v14_85c, and the block configurations):
+
+| row | limit | worst | at | margin | source |
+|---|---|---|---|---|---|
+| bias cell alone after a 10 ms ramp | at least 0.5 uA | 3.686 uA | ss_1v14_0c | 3.19 uA | schematic (bias cell) |
+| replica loop phase margin | at least 55 degrees | 79.15 | ss_1v14_85c | 24.2 | schematic (bias cell) |
+| limit cycle, crossings | 1.5 to 3.5 MHz | 1.8447 and 3.286 MHz | ff_wcs_1v26_0c and ff_bcs_1v14_85c | 0.345 and 0.214 MHz | extracted core |
+| duty-cycle INL, crossings | at most 0.2% FS | 0.0136% | ss_bcs_1v14_85c | 0.186% | extracted core |
+| differential phase margin, crossings | at least 55 degrees | 70.3 | ff_bcs_1v14_85c | 15.3 | extracted core |
+| CMFB phase margin, crossings | at least 55 degrees | 66.11 | ff_bcs_1v14_85c | 11.1 | extracted core |
+| comparator tail over vdsat at the -1 dBFS peaks | at least 50 mV | 99.85 mV | ss_bcs_1v14_85c | 49.8 mV | extracted core |
+| DAC switch path, DC, pins at 0.5 V | at most 1000 Ohm | 912.9 Ohm | ss_bcs_1v14_85c | 87 Ohm | schematic (DAC) |
+| op-amp unity-gain frequency in place | at least 25 MHz | 29.56 MHz | ss_1v14_85c | 4.56 MHz | extracted op-amp |
+| comparator hysteresis, full width | 150 to 250 mV | 164.5 and 193.6 mV | ss_1v14_0c and ss_1v14_85c | 14.5 and 56.4 mV | extracted comparator |
+
+DRC and LVS are clean for both drawn blocks. The three planted faults were caught: two swapped
+gate fingers of the op-amp's input pair by LVS (16 PMOS in the layout against 14), the Miller
+capacitor without its nulling resistor by the differential phase margin (20.65 degrees at
+ff_1v26_85c), and the halved integrating capacitor by the limit-cycle row (5.24 MHz at
+ff_1v26_85c, 3 of 5 corners outside).
+
+Schematic and extracted figures of the limit cycle and both margins stand side by side in the
+design notes ("Schematic and extracted, side by side").
+
+## Layout
+
+The op-amp (3530 um2) and the comparator (337 um2), as `make layout` draws
+them with Magic from the kit's device generators, pictured by `make pictures` (KLayout, from the
+same GDS). DRC and LVS are clean for both in the run above.
+
+![cowrie_opamp](doc/cowrie_opamp_layout.png)
+
+![cowrie_comparator](doc/cowrie_comparator_layout.png)
 
 ## Use
 
+    make test                     # what CI runs: the tests, the layout and every signoff configuration
     make sim CORNER=ss_1v14_0c    # channel, tone and start-up at one corner
-    make test                     # what CI runs
+    make mc SEED=7                # the 30 mismatch samples of the offset bench with another seed
+    make layout                   # GDS of the drawn blocks under build/layout (never committed)
+    make drc                      # signoff's DRC of each drawn block (also lvs and pex)
+    make pictures                 # the layout pictures in doc/
 
-`make mc SEED=7` runs the 30 mismatch samples of the offset bench with another seed. The targets
-`layout`, `drc`, `lvs`, `pex`, `model`, `sndr-sweep` and `datasheet` exist but stop with a message,
-because their parts are not built yet (see `signoff/pending`).
+The targets `model`, `sndr-sweep` and `datasheet` stop with a message, because their parts are not
+built yet (see `signoff/pending`).
 
 ## Tools
 
 | tool | use |
 |---|---|
-| signoff | the project's sign-off. `make test` runs `signoff run` on every configuration in `signoff/`, and its last line decides: only SIGNOFF PASS is signed off, while SIGNOFF OPEN means that every failing item stands in `signoff/pending`. |
+| signoff | the project's sign-off. `make test` runs `signoff run` on every configuration in `signoff/`: `cowrie.toml` (the specification's rows at its five corners, on the extracted core), `crossings.toml` (the project's own rows at three corners where transistors and passives are skewed apart), `cowrie_opamp.toml` and `cowrie_comparator.toml` (DRC, LVS, extraction and one row on each drawn block). Its last line decides: only SIGNOFF PASS is signed off, while SIGNOFF OPEN means that every failing item stands in `signoff/pending`. |
 | ngspice 45 with XSPICE | every bench, with the kit's PSP, r3_cmc and cap_cmim models |
 | Icarus Verilog | the decoder inside the transistor runs, through ngspice's d_cosim |
-| Python 3 with numpy and scipy | the measurement package `cowrie_meas` and its pytest tests |
+| Magic | draws the op-amp and the comparator from the kit's device generators (`layout/*.tcl`); signoff's LVS and extraction use it too |
+| KLayout (Python module) | adds the poly resistors' EXTBlock to the GDS (`layout/extblock.py`) and draws the layout pictures (`layout/picture.py`); signoff's DRC runs the kit's KLayout deck |
+| Netgen | signoff's LVS comparison |
+| Python 3 with numpy, scipy and pytest | the measurement package `cowrie_meas`, the benches' scripts and their tests |
 
-`.ci/run` installs the Python packages into `build/venv` and then calls `make test`.
+`.ci/run` installs the Python packages into `build/venv`, checks that the tools above are on the
+path, and then calls `make test`.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `spice/` | one subcircuit a file: `cowrie_bias`, `cowrie_opamp`, `cowrie_comparator`, `cowrie_dac` (leaf cells), `cowrie_integrator`, `cowrie_modulator` |
+| `layout/` | Magic Tcl scripts of the drawn blocks, the EXTBlock step and the picture script |
 | `rtl/cowrie_decoder.sv` | the decoder |
-| `benches/` | ngspice decks and their post scripts |
-| `cowrie_meas/` | duty cycle, frequency, INL, offset, sine fit, SNDR, loop margin and readers for ngspice output |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design notes and the design review |
+| `benches/` | ngspice decks, their scripts, the decoder's testbench monitor and the runner of segments and reruns |
+| `cowrie_meas/` | duty cycle, frequency, INL, offset, sine fit, SNDR, loop margin and readers for ngspice and decoder output |
+| `signoff/` | the locked limits, the configurations and the pending list |
+| `tests/` | pytest tests of `cowrie_meas` and the runner; `tests/faults/` holds the planted faults |
+| `doc/` | design notes, the design review and the layout pictures |
 
 ## CPU time
 
-The decoder runs inside the transistor runs, so its cost was measured before the long benches
-were written, and again with their final simulator settings. A 20 us slice of the channel bench
-at tt_1v20_27c (first level, -80% of full scale) took, in user plus system CPU seconds of the
-whole `signoff sim` call:
+The CI run quoted above (commit bd9e89c, a clean clone, eight cores) took 6,712 s of wall time
+(112 minutes) inside `.ci/run`, and 41,883 s of user and 545 s of system CPU time, as `times`
+reports them for everything that `.ci/run` waited for. That is over the budget of 75 minutes and
+10,000 CPU s, and under the 120 minutes after which a run does not land.
 
-| slice | CPU s | CPU s per simulated ms |
-|---|---|---|
-| modulator alone | 13.6 | 678 |
-| modulator with the decoder, its 256 MHz clock and the mod bridge | 14.8 | 739 |
+What holds the time step: the edges of mod. Each edge takes about 140 time points (the comparator's
+approach and regeneration, its output inverters and the DAC's two skewed drives, then the op-amp
+settling), so a 2 MHz limit cycle costs about 330 accepted points a simulated us, and a maximum
+step of 10 ns adds little (design notes, "Edges hold the time step"). The extracted core costs
+60% more a point than the schematic, because signoff's extraction keeps every finger as a device
+(70 devices against 40), and the DAC's break-before-make drive about 40% more. At tt_1v20_27c a
+20 us slice took 1.45 CPU s a simulated us with two runs on the machine, and a 252 us channel
+segment about 3.2 CPU s with eight: runs side by side are slower each.
 
-The decoder adds 9%, well under the three times that would have called for another choice,
-because the clock is an XSPICE digital source whose edges add no analog time points (the same
-count of time points, 5,020 against 5,029, with and without the decoder in an earlier slice). Both
-slices ran while a CI run loaded all eight cores, so the absolute figures are high. With the
-settings that were first tried (trapezoidal integration, KLU, a 5 ns maximum step) the same slice
-took 456 and 581 CPU s per simulated ms, but those settings stopped long runs with "timestep too
-small" (see the design notes).
+Where it goes: the channel simulates 1.26 ms a corner (five one-level segments of 252 us, each
+125 us of it before the decoder's first tick), 6.3 ms in all; the tone 4.04 ms (four segments of
+1.01 ms, 20 scored codes); the DC steps 163 us at eight corners; the limit cycle, start-up, offset
+and crossings the rest, about 12.6 ms of the extracted modulator in all, plus reruns. Levers that
+remain: merging parallel fingers in the extracted netlists (in signoff's extraction, not in the
+project), a maximum step matched to the comparator's regeneration only around its edges (which
+ngspice cannot set by itself), and fewer, longer segments, which trade wall time for CPU time.
 
-The long benches are given their minutes in `signoff/cowrie.toml`: 110 for the 3 ms tone record
-and 80 for each 1.4 ms channel run. They are listed first so that they start first, and signoff
-runs the benches side by side on the eight cores. The CI run named above took 58 minutes of wall
-time (3,483 s inside `.ci/run`) and 13,759 s of user and 288 s of system CPU time, four cores on
-average. The tone record alone ran for most of the hour, so the 30-minute aim of CI is missed
-until the tone is shortened or sped up.
+The tone segments run at niceness 0 and the other long runs at 10, because signoff starts the tone
+last and its four 1.01 ms segments set the wall time once they start.
+
