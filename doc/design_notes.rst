@@ -406,7 +406,10 @@ Rerun of a stopped run
    counted 15975 of 31944, 16002 of 31986 and 15979 of 31943 clocks high in its window (duty
    0.500094, 0.500281 and 0.500235). Single windows of the same segment thus differ by up to
    1.9e-4 in duty between settings, 0.04% of full scale when referred to the input, which is the
-   resolution of a channel figure taken from a rerun.
+   resolution of a channel figure taken from a rerun. With the reruns started at once, a
+   ``signoff sim`` of the channel at ff_1v26_85c (commit 1c9bc27, extracted core) saw the same
+   three segments stop with the first settings, reran each with Gear and a 2 ns step, and read
+   0.0152% of full scale, in 31 minutes of wall time for that corner alone.
    On the 30 us limit cycle at tt_1v20_27c (extracted core) the four rerun settings read 2.1408,
    2.1383, 2.1409 and 2.1391 MHz against 2.1402 MHz with the first settings (0.1% or less), and
    all five read a duty cycle of 0.50008 at zero input.

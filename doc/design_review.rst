@@ -187,7 +187,7 @@ the decoder bench and the model, which are built after this table's run.
        Such stops remain rare events, so the long benches rerun a stopped run at once with other
        time points (2 ns and 5 ns maximum steps, Gear and trapezoidal) and print the count.
      - channel at ss_1v14_85c
-     - open: the channel at ss_1v14_85c ran through (0.0079%, CI run of commit bd9e89c), but a segment at ff_1v26_85c stopped in all three of its runs there; the runner now tries five settings, and that segment ran through with three of the four new ones when run alone
+     - open: the channel at ss_1v14_85c ran through (0.0079%, CI run of commit bd9e89c), but a segment at ff_1v26_85c stopped in all three of its runs there; the runner now tries five settings; with it, signoff sim of the channel at ff_1v26_85c read 0.0152% (three reruns, Gear with a 2 ns step), not yet in a CI run
    * - 19
      - 655 time points a simulated us at tt_1v20_27c, and 13,759 CPU s for the first cut's CI run
        before extraction.

@@ -39,7 +39,10 @@ Every figure below comes from one `.ci/run` on a clean clone of commit bd9e89c o
 with an empty HOME. That run ended SIGNOFF FAIL: one channel segment at ff_1v26_85c (zero input)
 stopped in ngspice with "timestep too small" in all three of its runs (see the design notes), so
 the channel row has no figure at that corner in this run. The runner now tries five settings and
-reruns a segment as soon as it stops. Every other configuration passed.
+reruns a segment as soon as it stops; with it, `signoff sim` of the channel at ff_1v26_85c on
+commit 1c9bc27 read 0.0152% of full scale, after three segments stopped with the first settings
+and ran through with Gear and a 2 ns step (extracted core, not a CI run). Every other
+configuration passed.
 
 In every transistor row, the op-amp and the comparator are simulated from their extracted layout
 and the bias cell and the DAC from their schematics. signoff prints such a row as "met on the
