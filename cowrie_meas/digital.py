@@ -32,8 +32,9 @@ class CodeLog(NamedTuple):
         return (self.open_tick + self.close_tick) / 2
 
 
-def read_code_log(path):
-    """Decoder codes written by the testbench monitor, one line a code."""
+def _read_rows(path, columns, times, check, what):
+    """Rows of a monitor file: one line a row, the columns named in `times` as floats and the
+    others as integers, each row passed through check(row), which returns an error or None."""
     try:
         with open(path) as handle:
             lines = handle.readlines()
@@ -45,28 +46,41 @@ def read_code_log(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != len(COLUMNS):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
+        if len(fields) != len(columns):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
         try:
-            row = [float(field) if index in (0, 3, 4, 5, 6) else int(field) for index, field in enumerate(fields)]
+            row = [float(field) if name in times else int(field) for name, field in zip(columns, fields)]
         except ValueError:
             raise ValueError(f"{path}:{number}: unreadable line: {line.strip()}") from None
-        _, code, flag, open_tick, close_tick, opened, closed, high, total = row
-        if not 0 <= code <= CODE_LIMIT or flag not in (0, 1):
-            raise ValueError(f"{path}:{number}: code or OVER out of range: {line.strip()}")
-        if not flag and not (0 <= high <= total and total > 0 and open_tick <= opened < closed):
-            raise ValueError(f"{path}:{number}: window counts or times out of order: {line.strip()}")
+        error = check(row)
+        if error:
+            raise ValueError(f"{path}:{number}: {error}: {line.strip()}")
         rows.append(row)
 
     if not rows:
-        raise ValueError(f"{path}: no codes")
-    table = np.array(rows, dtype=float)
+        raise ValueError(f"{path}: no {what}")
+    return np.array(rows, dtype=float)
+
+
+def _check_code(row):
+    _, code, flag, open_tick, close_tick, opened, closed, high, total = row
+    if not 0 <= code <= CODE_LIMIT or flag not in (0, 1):
+        return "code or OVER out of range"
+    if not flag and not (0 <= high <= total and total > 0 and open_tick <= opened < closed):
+        return "window counts or times out of order"
+    return None
+
+
+def read_code_log(path):
+    """Decoder codes written by the testbench monitor, one line a code."""
+    times = ("time", "open_tick", "close_tick", "opened", "closed")
+    table = _read_rows(path, COLUMNS, times, _check_code, "codes")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise ValueError(f"{path}: code times do not increase")
 
     # the monitor writes nanoseconds
     columns = {name: table[:, index] for index, name in enumerate(COLUMNS)}
-    for name in ("time", "open_tick", "close_tick", "opened", "closed"):
+    for name in times:
         columns[name] = columns[name] * 1e-9
     for name in ("code", "high", "total"):
         columns[name] = columns[name].astype(int)
@@ -93,35 +107,20 @@ class WindowLog(NamedTuple):
         return self.high / self.total
 
 
+def _check_window(row):
+    open_tick, close_tick, opened, closed, high, total = row
+    if not (0 <= high <= total and total > 0 and open_tick <= opened < closed and close_tick <= closed):
+        return "window counts or times out of order"
+    return None
+
+
 def read_window_log(path):
     """Windows written by the testbench monitor as they close, one line a window."""
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except FileNotFoundError:
-        raise FileNotFoundError(f"{path}: no such file") from None
-
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(WINDOW_COLUMNS):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(WINDOW_COLUMNS)}")
-        try:
-            row = [float(field) for field in fields[:4]] + [int(field) for field in fields[4:]]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unreadable line: {line.strip()}") from None
-        open_tick, close_tick, opened, closed, high, total = row
-        if not (0 <= high <= total and total > 0 and open_tick <= opened < closed and close_tick <= closed):
-            raise ValueError(f"{path}:{number}: window counts or times out of order: {line.strip()}")
-        rows.append(row)
-
-    if not rows:
-        raise ValueError(f"{path}: no windows")
-    table = np.array(rows, dtype=float)
+    times = WINDOW_COLUMNS[:4]
+    table = _read_rows(path, WINDOW_COLUMNS, times, _check_window, "windows")
     if np.any(np.diff(table[:, 3]) <= 0):
         raise ValueError(f"{path}: closing times do not increase")
-    columns = {name: table[:, index] * 1e-9 for index, name in enumerate(WINDOW_COLUMNS[:4])}
+    # the monitor writes nanoseconds
+    columns = {name: table[:, index] * 1e-9 for index, name in enumerate(times)}
     columns.update(high=table[:, 4].astype(int), total=table[:, 5].astype(int))
     return WindowLog(**columns)
