@@ -29,11 +29,11 @@ def compose(deck, replacements=None):
     deck has them) placed in it with the project root filled in, and each replacement made exactly
     once."""
     title, body = Path(deck).read_text().split("\n", 1)
+    root = Path.cwd()
     decoder = f".include {DECODER}\n"
     # ngspice reads an included file as it is, so $ROOT is filled in here
-    body = body.replace(decoder, DECODER.read_text().replace("$ROOT", str(Path.cwd())))
+    body = body.replace(decoder, DECODER.read_text().replace("$ROOT", str(root)))
     # the project's own includes from this copy of the project, whatever ngspice's search path
-    root = Path.cwd()
     body = "\n".join(
         f".include {root / line.split()[1]}" if line.startswith((".include benches/", ".include spice/")) else line
         for line in body.split("\n")

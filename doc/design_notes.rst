@@ -392,6 +392,14 @@ Channel record: five levels in one run
    testbench monitor writes each window's counts as it closes, so the run ends there and not a frame
    later with the code. That is 1.26 ms a corner instead of 1.4 ms, in the wall time of 252 us.
 
+Bench time-outs sized for a run alone
+   The first CI run of the one-level channel segments (commit 994cffc) gave the channel 40 and the
+   tone 70 minutes, the time each took run alone. With every corner's segments side by side, each
+   ngspice run had about a third of a core, and at 30 minutes the channel segments at
+   tt_1v20_27c had 340 of the about 800 CPU s they need, while signoff had started the tone only
+   23 minutes in. That run was stopped there. The time-outs are now 100 minutes for both, and the
+   runs of the other long benches yield to the tone (niceness 10 against 0).
+
 Rerun of a stopped run
    A segment of the tone or the channel, or a run of the DC steps, limit cycle or start-up, that
    stops with "timestep too small" is run again at once, from the deck as written, with each of
