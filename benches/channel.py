@@ -13,12 +13,11 @@ LEVEL = ".param level=-0.24\n"
 
 # -80%, -40%, 0, +40% and +80% of full scale, in mV. Each level runs as a segment of its own from
 # power-up, side by side, so that the wall time is that of one level. The decoder's first window
-# (tick at 125 us to tick at 250 us) is counted at a constant input, and its duty is scored as the
-# decoder counted it, before the alignment correction, which takes its slope from neighbouring
-# windows (finding 20 of the design review). The monitor writes each window as it closes, so the
-# segment ends there and not a frame later with the code.
+# (tick at 12 us, as reset is released, to tick at 137 us) is counted at a constant input, and its
+# duty is scored as the decoder counted it, before the alignment correction, which takes its slope
+# from neighbouring windows (finding 20 of the design review). The monitor writes each window as
+# it closes, so the segment ends there and not a frame later with the code.
 LEVELS = [-240, -120, 0, 120, 240]
-FIRST_OPEN = 100e-6
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 try:
@@ -33,10 +32,10 @@ except SegmentError as error:
 means = []
 for level, (segment, _) in zip(LEVELS, decks):
     log = read_window_log(segment / "decoder_windows.txt")
-    # windows after the start-up, which opened on a tick (a time-out opens none)
-    scored = log.duty[log.opened > FIRST_OPEN]
+    # every closed window: each opened at the first rising edge after a tick (a time-out opens none)
+    scored = log.duty
     if scored.size == 0:
-        sys.exit(f"no counted window after {FIRST_OPEN * 1e6:g} us in {segment.name}")
+        sys.exit(f"no counted window in {segment.name}")
     means.append(np.mean(scored))
     print(f"duty_{level:+d}mv = {means[-1]:.6f}")
     print(f"windows_{level:+d}mv = {scored.size}")

@@ -19,8 +19,8 @@ xmod vdda 0 vinp vinn vrefp vrefn vcm mod modb cowrie_modulator
 .control
 option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(diff)
-* the first window opens at the first rising edge after the tick at 125 us and closes after the
-* tick at 250 us; 252 us holds the closing edge at the slowest limit cycle (0.63 us period)
-tran 1n 252u 0 10n
+* the first window opens at the first rising edge after the tick at 12 us and closes after the
+* tick at 137 us; 139 us holds the closing edge at the slowest limit cycle at +-80% of full scale
+tran 1n 139u 0 10n
 .endc
 .end

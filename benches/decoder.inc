@@ -1,6 +1,12 @@
 * cowrie_decoder in Icarus through d_cosim, clocked at 256 MHz
-* reset held low for the first 100 ns
-vreset reset_source 0 pwl(0 0 100n 0 100.2n {vdd})
+* reset held low for the first 12 us, while the loop goes from its operating point into the limit
+* cycle; the decoder's first tick comes on the first clock after the release. In 40 to 60 us runs
+* of the channel deck on the extracted core of commit bd9e89c (tt_1v20_27c at +240 mV; ss_1v14_0c,
+* ss_1v14_85c and ff_1v26_85c at -240 mV; ss_1v14_0c and ff_1v26_85c at +240 mV), the first rising
+* edge came by 9.8 us (ss_1v14_0c, -240 mV), and from the second period on each period's duty lay
+* within 5e-5 of the mean of the periods after 30 us, which themselves scatter by up to 1.2e-5
+* (one count of a 125 us window at 256 MHz is 3.1e-5 of duty).
+vreset reset_source 0 pwl(0 0 12u 0 12.0002u {vdd})
 rreset reset_source rst_n 1k
 creset rst_n 0 5f
 

@@ -19,8 +19,9 @@ xmod vdda 0 vinp vinn vrefp vrefn vcm mod modb cowrie_modulator
 .control
 option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(diff)
-* windows 2 to 6 are scored; the code of window 6 leaves the decoder when window 7 closes, on the
-* first rising edge after the tick at 1000 us
-tran 1n 1010u 0 10n
+* windows 2 to 6 of seven from the tick at 12 us are scored; the code of window 6 leaves the
+* decoder when window 7 closes, on the first rising edge after the tick at 887 us, which can come
+* a 2.2 us period later at the tone's peaks; the divider and the correction then take under 0.3 us
+tran 1n 892u 0 10n
 .endc
 .end

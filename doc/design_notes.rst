@@ -264,6 +264,26 @@ Clock-locked modulator frequency
    decoder's own Icarus check). This belongs to the measurement, not the logic, and a noiseless
    transistor run can show it at any level.
 
+A channel level at a clock-locked period
+   With the decoder's first window moved to the release of reset (see "The first window a frame
+   after reset"), ``signoff sim`` of the channel at tt_1v20_27c (extracted core) read 0.3493% of
+   full scale against 0.2%. At +120 mV the modulator period there is 142.001 clocks of 256 MHz
+   (554.7 ns), so over the 226 periods of a window the edges drift by only 0.27 clock against the
+   clock, and the rounding of each high phase to whole clocks no longer averages out. The window
+   from the tick at 12 us counted 22374 of 32092 clocks high (0.697183), while the duty of the same
+   run's mod over that window, from its crossings of 0.6 V, is 0.699657: 2.5e-3 of duty, 1.5 mV
+   at the input. A recount of that run's edges on a 256 MHz grid, with no synchronizer, over
+   windows that start anywhere from 12 to 13.6 us, reads 1.66e-3 to 1.73e-3 low. The same level
+   in the CI run of bd9e89c, windowed from the tick at 125 us, read 0.699622, 3.5e-5 off: there
+   the edges met the clock at phases where the rounding cancels, and which phases a run meets
+   follows from its time steps as much as from the circuit. The other four levels at tt_1v20_27c
+   moved by 1.2e-4 or less between the two windows. The cause is in the decoder's measurement: a
+   noiseless run keeps a steady input's edges at the same few sampling phases. Whether a
+   comparator's own noise moves the edges far enough in silicon is not known from any run here,
+   since ngspice's devices are silent in transient. Dither, or the fine time interpolation
+   planned for the stretch row, would remove it; neither is built, and the row stands in
+   ``signoff/pending`` with its figure.
+
 Bias
 ----
 
@@ -392,6 +412,23 @@ Channel record: five levels in one run
    testbench monitor writes each window's counts as it closes, so the run ends there and not a frame
    later with the code. That is 1.26 ms a corner instead of 1.4 ms, in the wall time of 252 us.
 
+The first window a frame after reset
+   The decoder's frame counter left reset at zero, so its first tick came 32,000 clocks after the
+   release and each channel segment spent 125 us of its 252 us, and each tone segment 125 us of
+   its 1.01 ms, before the first window opened. The counter now leaves reset at its last count:
+   the first tick comes on the first clock after the release, and the first code two frames after
+   it instead of three. The synchronizer and the edge detector now leave reset full of ones, so a
+   modulator that is already high at the release gives no rising edge; before, that false edge
+   came when no tick was armed and did nothing, but with a tick armed at once it would have opened
+   the first window in mid-period. A 400 us Icarus run of the RTL with a 30% square wave of 555.3
+   ns, released while high, opened the first window at the first real rising edge (572 ns) and
+   gave its first code at 250.5 us. The benches hold reset for 12 us, long enough for the loop to
+   settle from its operating point (see benches/decoder.inc for the runs that set it), so a
+   channel segment is 139 us and a tone segment 892 us: 3.5 ms instead of 6.3 ms for the channel
+   over five corners, and 3.6 ms instead of 4.04 ms for the tone. Moving the window to a new place
+   in the run also moved the channel's figure at tt_1v20_27c (see "A channel level at a
+   clock-locked period").
+
 Bench time-outs sized for a run alone
    The first CI run of the one-level channel segments (commit 994cffc) gave the channel 40 and the
    tone 70 minutes, the time each took run alone. With every corner's segments side by side, each
@@ -421,4 +458,9 @@ Rerun of a stopped run
    On the 30 us limit cycle at tt_1v20_27c (extracted core) the four rerun settings read 2.1408,
    2.1383, 2.1409 and 2.1391 MHz against 2.1402 MHz with the first settings (0.1% or less), and
    all five read a duty cycle of 0.50008 at zero input.
+   A late stop costs the wall time of a whole segment again. In a ``signoff sim`` of the tone at
+   tt_1v20_27c with the decoder's first window at 12 us (889 us segments, four side by side), the
+   segment whose source starts at 450 degrees stopped at 843.996 us with "trouble with node vrefp",
+   43 minutes into the run, when the other three had their six codes; its rerun with Gear and a
+   2 ns step was stopped by hand after 5 minutes, so that run gave no SINAD.
 

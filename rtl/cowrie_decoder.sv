@@ -37,23 +37,28 @@ module cowrie_decoder (
     assign reset_n = reset_pipe[1];
 
     // modulator synchronizer and edge detect
+    // The pipe comes out of reset full of ones, so a modulator that is already high at the
+    // release gives no rising edge; the first edge taken is a real one.
     logic mod_meta, mod_sync, mod_last;
     logic rise;
 
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) {mod_meta, mod_sync, mod_last} <= '0;
+        if (!reset_n) {mod_meta, mod_sync, mod_last} <= '1;
         else          {mod_meta, mod_sync, mod_last} <= {mod, mod_meta, mod_sync};
 
     assign rise = mod_sync & ~mod_last;
 
     // frame counter
+    // It leaves reset on its last count, so the first tick comes on the first clock after the
+    // release and the first window opens at the next rising edge: the first code follows the
+    // release by two frames and not three.
     logic [14:0] frame_count;
     logic        tick;
 
     assign tick = frame_count == 15'(FRAME - 1);
 
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n)  frame_count <= '0;
+        if (!reset_n)  frame_count <= 15'(FRAME - 1);
         else if (tick) frame_count <= '0;
         else           frame_count <= frame_count + 15'd1;
 
