@@ -63,13 +63,15 @@ def _failed(folder, process):
     return process.returncode != 0 or any(word in text for word in TROUBLE)
 
 
-def run(segments, niceness=10):
+def run(segments, niceness=10, start=0):
     """Runs each (folder, deck text) side by side, one ngspice thread each. A segment that stops is
     run again at once with each retry in turn; a stop in the last raises. Returns the number of
     reruns. The runs yield the processor to a bench of lower niceness: the tone, whose record is
     the longest, runs at 0 and the others at 10, so that it takes its cores once it starts,
-    although signoff starts it last."""
-    running = [(folder, text, 0, *_start(folder, text, niceness)) for folder, text in segments]
+    although signoff starts it last. With start = n, the first runs already take the settings of
+    the n-th retry, and a stop goes on from the retry after it."""
+    first = (lambda text: text) if start == 0 else RETRIES[start - 1][1]
+    running = [(folder, text, start, *_start(folder, first(text), niceness)) for folder, text in segments]
     reruns = 0
     while running:
         time.sleep(1)

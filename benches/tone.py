@@ -20,13 +20,19 @@ START = ".param start_phase=0\n"
 # grid of 20 frames.
 SEGMENTS = [(0.0, 0.0), (625e-6, 225.0), (1250e-6, 450.0), (1875e-6, 675.0)]
 
+# The segments start with the settings of the runner's first retry (Gear, 2 ns maximum step).
+# signoff starts the tone last, so a stop late in a tone segment costs a whole segment of wall time
+# again: with the 10 ns step, the segment that starts at 450 degrees stopped at 843.996 us, in a
+# signoff sim and again in the CI run of commit 4d6213e. The shorter step costs about 20% more CPU
+# time.
+
 folder = Path(os.environ["SIGNOFF_DIR"])
 try:
     decks = [
         (folder / f"segment_{index}", compose(DECK, {START: f".param start_phase={phase:g}\n"}))
         for index, (_, phase) in enumerate(SEGMENTS)
     ]
-    reruns = run(decks, niceness=0)
+    reruns = run(decks, niceness=0, start=1)
 except SegmentError as error:
     sys.exit(str(error))
 

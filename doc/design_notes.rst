@@ -274,15 +274,20 @@ A channel level at a clock-locked period
    run's mod over that window, from its crossings of 0.6 V, is 0.699657: 2.5e-3 of duty, 1.5 mV
    at the input. A recount of that run's edges on a 256 MHz grid, with no synchronizer, over
    windows that start anywhere from 12 to 13.6 us, reads 1.66e-3 to 1.73e-3 low. The same level
-   in the CI run of bd9e89c, windowed from the tick at 125 us, read 0.699622, 3.5e-5 off: there
+   in the CI run of bd9e89c, windowed from the tick at 125 us, read 0.699622, 3.5e-5 from this
+   run's analog duty: there
    the edges met the clock at phases where the rounding cancels, and which phases a run meets
    follows from its time steps as much as from the circuit. The other four levels at tt_1v20_27c
    moved by 1.2e-4 or less between the two windows. The cause is in the decoder's measurement: a
-   noiseless run keeps a steady input's edges at the same few sampling phases. Whether a
-   comparator's own noise moves the edges far enough in silicon is not known from any run here,
-   since ngspice's devices are silent in transient. Dither, or the fine time interpolation
-   planned for the stretch row, would remove it; neither is built, and the row stands in
-   ``signoff/pending`` with its figure.
+   noiseless run keeps a steady input's edges at the same few sampling phases. How often a steady
+   level meets it was counted for an ideal modulator (``python3 tools/clock_lock.py``: 4001 duty
+   cycles over +-80% of full scale, zero-input period of 2.25 MHz, a random edge phase with a fixed
+   seed, whole periods over about one frame on a 256 MHz grid): the counted duty was off by more
+   than 2e-3 (0.2% of full scale) at 0.15% of the levels and by more than 1e-3 at 0.57%, by
+   6.85e-3 at worst, and by 2.0e-4 rms. Whether a comparator's own noise moves the edges far
+   enough in silicon is not known from any run here, since ngspice's devices are silent in
+   transient. Dither, or the fine time interpolation planned for the stretch row, would remove it;
+   neither is built, and the row stands in ``signoff/pending`` with its figure.
 
 Bias
 ----

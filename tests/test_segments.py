@@ -1,8 +1,9 @@
+import os
 from pathlib import Path
 
 import pytest
 
-from benches.segments import RETRIES, SegmentError, compose
+from benches.segments import RETRIES, SegmentError, compose, run
 
 DECK = """title line
 .include benches/sources.inc
@@ -56,3 +57,39 @@ def test_reruns_take_other_time_points(deck):
     assert "tran 1n 252u 0 5n" in reruns["gear5n"]
     assert "method=trap" in reruns["trap"] and "tran 1n 252u 0 10n" in reruns["trap"]
     assert len(set(reruns.values()) | {text}) == len(RETRIES) + 1
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on the path that keeps each deck it is given, and stops with "timestep too
+    small" on a deck with Gear and a 2 ns step."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text(
+        "#!/bin/sh\n"
+        'n=$(ls deck_*.sp 2>/dev/null | wc -l)\n'
+        'cp "$2" "deck_$n.sp"\n'
+        'if grep -q "method=gear" "$2" && grep -q " 0 2n" "$2"; then\n'
+        '    echo "doAnalyses: TRAN:  Timestep too small; time = 1e-05"\n'
+        "fi\n"
+    )
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    return tmp_path
+
+
+def test_a_run_may_start_at_a_retry_and_go_on_from_there(deck, fake_ngspice):
+    folder = fake_ngspice / "segment_0"
+    reruns = run([(folder, compose(deck))], start=1)
+    first, second = (folder / "deck_0.sp").read_text(), (folder / "deck_1.sp").read_text()
+    assert "tran 1n 252u 0 2n" in first and "method=gear" in first
+    assert "tran 1n 252u 0 2n" in second and "method=trap" in second
+    assert reruns == 1
+    assert (folder / "segment_gear2n.log").exists() and not (folder / "deck_2.sp").exists()
+
+
+def test_a_run_from_the_start_takes_the_deck_as_written(deck, fake_ngspice):
+    folder = fake_ngspice / "segment_0"
+    assert run([(folder, compose(deck))]) == 0
+    assert (folder / "deck_0.sp").read_text() == compose(deck)

@@ -143,6 +143,7 @@ path, and then calls `make test`.
 | `cowrie_meas/` | duty cycle, frequency, INL, offset, sine fit, SNDR, loop margin and readers for ngspice and decoder output |
 | `signoff/` | the locked limits, the configurations and the pending list |
 | `tests/` | pytest tests of `cowrie_meas` and the runner; `tests/faults/` holds the planted faults |
+| `tools/` | `clock_lock.py`: how often a steady input meets a clock-locked period, for an ideal modulator |
 | `doc/` | design notes, the design review and the layout pictures |
 
 ## CPU time
