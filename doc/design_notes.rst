@@ -467,5 +467,8 @@ Rerun of a stopped run
    tt_1v20_27c with the decoder's first window at 12 us (889 us segments, four side by side), the
    segment whose source starts at 450 degrees stopped at 843.996 us with "trouble with node vrefp",
    43 minutes into the run, when the other three had their six codes; its rerun with Gear and a
-   2 ns step was stopped by hand after 5 minutes, so that run gave no SINAD.
+   2 ns step was stopped by hand after 5 minutes, so that run gave no SINAD. In the CI run of
+   commit 4d6213e it stopped at the same instant, and its rerun with Gear and a 2 ns step ran
+   through 25 minutes after the other segments had ended (63.81 dB). The tone's segments now start
+   with Gear and a 2 ns step, and in the CI run of commit d6f5eb5 none stopped (66.29 dB).
 

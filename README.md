@@ -35,14 +35,13 @@ VINN ---[R]----+ sum     |->| opamp, C  |----------->| comparator |------>| deco
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit bd9e89c on 2026-12-21,
-with an empty HOME. That run ended SIGNOFF FAIL: one channel segment at ff_1v26_85c (zero input)
-stopped in ngspice with "timestep too small" in all three of its runs (see the design notes), so
-the channel row has no figure at that corner in this run. The runner now tries five settings and
-reruns a segment as soon as it stops; with it, `signoff sim` of the channel at ff_1v26_85c on
-commit 1c9bc27 read 0.0152% of full scale, after three segments stopped with the first settings
-and ran through with Gear and a 2 ns step (extracted core, not a CI run). Every other
-configuration passed.
+Every figure below comes from one `.ci/run` on a clean clone of commit d6f5eb5 on 2026-12-21,
+with an empty HOME. Every configuration ended SIGNOFF PASS except `cowrie.toml`, which ended
+SIGNOFF OPEN: every row that it failed stands in `signoff/pending`. Among them is the channel
+row, missed at tt_1v20_27c, where one level sits at a modulator period of 142.001 clocks and the
+decoder's counts do not average over a window (design notes, "A channel level at a clock-locked
+period"). One channel segment (ss_1v14_0c, zero input) stopped with "timestep too small" at
+25.6 us and ran through on its first rerun, with Gear and a 2 ns step; no other run stopped.
 
 In every transistor row, the op-amp and the comparator are simulated from their extracted layout
 and the bias cell and the DAC from their schematics. signoff prints such a row as "met on the
@@ -63,12 +62,17 @@ Rows of the specification (`signoff/cowrie.toml`, five corners):
 | analog power | at most 120 uW | 69.27 uW | tt_1v20_27c | 50.7 uW | extracted core |
 | start-up oscillation | 1.5 to 3.5 MHz | 1.5951 and 3.2592 MHz | ss_1v14_0c and ff_1v26_85c | 0.095 and 0.241 MHz | extracted core |
 | start-up bias | at least 0.5 uA | 3.686 uA | ss_1v14_0c | 3.19 uA | extracted core |
-| channel code INL | at most 0.2% FS | 0.0335% (four corners) | ff_1v26_0c | 0.167% | extracted core; no figure at ff_1v26_85c in this run |
-| tone SINAD, 1 kHz at -1 dBFS, 20 codes | at least 58 dB | 64.28 dB | tt_1v20_27c | 6.28 dB | extracted core, noiseless transistors |
+| channel code INL | at most 0.2% FS | 0.3493% | tt_1v20_27c | missed by 0.149% (in `signoff/pending`) | extracted core |
+| tone SINAD, 1 kHz at -1 dBFS, 20 codes | at least 58 dB | 66.29 dB | tt_1v20_27c | 8.29 dB | extracted core, noiseless transistors |
 | SNDR, model agreement, decoder bench and flow | | | | | not built yet (`signoff/pending`) |
 
-The channel row read 0.0104% at tt_1v20_27c, 0.0194% at ss_1v14_0c, 0.0079% at ss_1v14_85c and
-0.0335% at ff_1v26_0c.
+The channel row read 0.3493% at tt_1v20_27c (+120 mV read 1.49 mV low against a straight line
+through the other four levels, which lie within 0.03 mV of it), 0.0127% at ss_1v14_0c, 0.0108% at
+ss_1v14_85c, 0.0673% at ff_1v26_0c and 0.0125% at ff_1v26_85c.
+
+The tone read 66.29 dB with Gear and a 2 ns maximum step in every segment. In the CI run of commit
+4d6213e, with the 10 ns step and one segment rerun at 2 ns after a stop, it read 63.81 dB: the
+error of 20 codes from a noiseless run moves by a few dB with the time points.
 
 Rows of the project's own (`signoff/cowrie.toml`, `signoff/crossings.toml` at ss_bcs_1v14_85c,
 ff_wcs_1v26_0c and ff_bcs_1v14_85c, and the block configurations):
@@ -148,28 +152,34 @@ path, and then calls `make test`.
 
 ## CPU time
 
-The CI run quoted above (commit bd9e89c, a clean clone, eight cores) took 6,712 s of wall time
-(112 minutes) inside `.ci/run`, and 41,883 s of user and 545 s of system CPU time, as `times`
-reports them for everything that `.ci/run` waited for. That is over the budget of 75 minutes and
-10,000 CPU s, and under the 120 minutes after which a run does not land.
+The CI run quoted above (commit d6f5eb5, a clean clone, eight cores) took 3,597 s of wall time
+(60 minutes) inside `.ci/run`, and 23,881 s of user and 312 s of system CPU time, as `times`
+reports them for everything that `.ci/run` waited for. That is within the 75 minutes of the budget
+and over its 10,000 CPU s. The run before it, of commit 4d6213e, which differs from it in the
+tone's first step (10 ns), the runner's option for that and its tests, and a tool that CI does not
+run, took 5,583 s (93 minutes)
+and 28,360 s of user and 358 s of system CPU time; about 25 minutes of that wall time went to
+rerunning a tone segment that had stopped at 844 us.
 
 What holds the time step: the edges of mod. Each edge takes about 140 time points (the comparator's
 approach and regeneration, its output inverters and the DAC's two skewed drives, then the op-amp
 settling), so a 2 MHz limit cycle costs about 330 accepted points a simulated us, and a maximum
-step of 10 ns adds little (design notes, "Edges hold the time step"). The extracted core costs
-60% more a point than the schematic, because signoff's extraction keeps every finger as a device
-(70 devices against 40), and the DAC's break-before-make drive about 40% more. At tt_1v20_27c a
-20 us slice took 1.45 CPU s a simulated us with two runs on the machine, and a 252 us channel
-segment about 3.2 CPU s with eight: runs side by side are slower each.
+step of 10 ns adds little (design notes, "Edges hold the time step"). At zero input, where the
+limit cycle is fastest, a 40 us slice of the channel deck at tt_1v20_27c (extracted core, commit
+4d6213e, with the decoder) took 718 accepted and 316 rejected points a simulated us, and 5.7 CPU s
+a simulated us with six runs on the eight cores; 60 us of the same deck at +80% of full scale
+(0.79 MHz, without the decoder, run alone) took 1.07 CPU s a simulated us. The extracted core
+costs 60% more a point than the schematic, because signoff's extraction keeps every finger as a
+device (70 devices against 40), and the DAC's break-before-make drive about 40% more.
 
-Where it goes: the channel simulates 1.26 ms a corner (five one-level segments of 252 us, each
-125 us of it before the decoder's first tick), 6.3 ms in all; the tone 4.04 ms (four segments of
-1.01 ms, 20 scored codes); the DC steps 163 us at eight corners; the limit cycle, start-up, offset
-and crossings the rest, about 12.6 ms of the extracted modulator in all, plus reruns. Levers that
-remain: merging parallel fingers in the extracted netlists (in signoff's extraction, not in the
-project), a maximum step matched to the comparator's regeneration only around its edges (which
-ngspice cannot set by itself), and fewer, longer segments, which trade wall time for CPU time.
+Where it goes: the channel simulates 0.7 ms a corner (five one-level segments of 139 us, 12 us of
+each before the decoder's first tick), 3.5 ms in all; the tone 3.57 ms (four segments of 892 us,
+20 scored codes, with a 2 ns maximum step); the DC steps 163 us at eight corners; the limit cycle,
+start-up, offset and crossings the rest, about 10 ms of the extracted modulator in all, plus
+reruns. Levers that remain: merging parallel fingers in the extracted netlists (in signoff's
+extraction, not in the project), a maximum step matched to the comparator's regeneration only
+around its edges (which ngspice cannot set by itself), and fewer, longer segments, which trade
+wall time for CPU time.
 
 The tone segments run at niceness 0 and the other long runs at 10, because signoff starts the tone
-last and its four 1.01 ms segments set the wall time once they start.
-
+last and its four segments set the wall time once they start.
