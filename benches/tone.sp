@@ -22,6 +22,7 @@ save v(diff)
 * windows 2 to 6 of seven from the tick at 12 us are scored; the code of window 6 leaves the
 * decoder when window 7 closes, on the first rising edge after the tick at 887 us, which can come
 * a 2.2 us period later at the tone's peaks; the divider and the correction then take under 0.3 us
+* benches/tone.py starts every segment with Gear and a 2 ns maximum step, its runner's first retry
 tran 1n 892u 0 10n
 .endc
 .end
