@@ -281,10 +281,11 @@ A channel level at a clock-locked period
    moved by 1.2e-4 or less between the two windows. The cause is in the decoder's measurement: a
    noiseless run keeps a steady input's edges at the same few sampling phases. How often a steady
    level meets it was counted for an ideal modulator (``python3 tools/clock_lock.py``: 4001 duty
-   cycles over +-80% of full scale, zero-input period of 2.25 MHz, a random edge phase with a fixed
-   seed, whole periods over about one frame on a 256 MHz grid): the counted duty was off by more
-   than 2e-3 (0.2% of full scale) at 0.15% of the levels and by more than 1e-3 at 0.57%, by
-   6.85e-3 at worst, and by 2.0e-4 rms. Whether a comparator's own noise moves the edges far
+   cycles over +-80% of full scale, the zero-input limit cycle of 2.1402 MHz that the CI run of
+   d6f5eb5 read at tt_1v20_27c on the extracted core, a random edge phase with a fixed seed, whole
+   periods over about one frame on a 256 MHz grid): the counted duty was off by more than 2e-3
+   (0.2% of full scale) at 0.22% of the levels and by more than 1e-3 at 0.85%, by 5.05e-3 at
+   worst, and by 2.05e-4 rms. Whether a comparator's own noise moves the edges far
    enough in silicon is not known from any run here, since ngspice's devices are silent in
    transient. Dither, or the fine time interpolation planned for the stretch row, would remove it;
    neither is built, and the row stands in ``signoff/pending`` with its figure.

@@ -2,8 +2,8 @@
 
 An ideal first-order asynchronous sigma-delta modulator at duty D has the period
 T0 / (4 D (1 - D)). Its rising edges fall on a uniform grid with a random phase against the
-256 MHz clock, and each high phase is counted as the clock instants inside it, as the decoder's
-synchronizer sees them. A window is the whole periods that span about one 125 us frame. Where the
+256 MHz clock, and each high phase is counted as the clock instants inside it (the decoder's
+synchronizer delays both edges alike, which is left out). A window is the whole periods that span about one 125 us frame. Where the
 period is close to a whole number of clocks, the rounding of every high phase goes the same way
 and the counted duty is off by up to one clock a period. This prints how often, over duty cycles
 spread evenly across +-80% of full scale, the counted duty is off by more than 1e-3 and 2e-3
@@ -15,7 +15,7 @@ import numpy as np
 
 CLOCK = 256e6
 FRAME = 125e-6
-T0 = 1 / 2.25e6  # zero-input period at tt_1v20_27c, extracted core
+T0 = 1 / 2.1402e6  # zero-input limit cycle at tt_1v20_27c, extracted core (CI run of d6f5eb5)
 LEVELS = 4001
 SEED = 1
 
