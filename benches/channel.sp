@@ -6,7 +6,9 @@ vsupply vdda 0 {vdd}
 
 * the level in V, held from power-up; benches/channel.py sets it per segment
 .param level=-0.24
-vdiff diff 0 {level}
+vdiff diff nz {level}
+* the circuit's input-referred thermal noise in series; benches/channel.py puts in its samples
+vnoise nz 0 0
 einp inp_source 0 vol='0.35 + v(diff)/2'
 einn inn_source 0 vol='0.35 - v(diff)/2'
 rinp inp_source vinp 1k

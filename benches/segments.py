@@ -24,10 +24,11 @@ class SegmentError(RuntimeError):
     pass
 
 
-def compose(deck, replacements=None):
+def compose(deck, replacements=None, transient=True):
     """A deck as ngspice runs it: the configuration's models and cells, the decoder's lines (if the
     deck has them) placed in it with the project root filled in, and each replacement made exactly
-    once."""
+    once. A transient deck must hold the integration method and the maximum step that the retries
+    change."""
     title, body = Path(deck).read_text().split("\n", 1)
     root = Path.cwd()
     decoder = f".include {DECODER}\n"
@@ -42,7 +43,7 @@ def compose(deck, replacements=None):
         if body.count(old) != 1:
             raise SegmentError(f"{deck}: {old.strip()!r} is not in the deck exactly once")
         body = body.replace(old, new)
-    for needed in (FIRST, MAX_STEP):
+    for needed in (FIRST, MAX_STEP) if transient else ():
         if body.count(needed) != 1:
             raise SegmentError(f"{deck}: {needed.strip()!r} is not in the deck exactly once")
     return (

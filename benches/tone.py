@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import thermal
 from benches.segments import SegmentError, compose, run
 from cowrie_meas.digital import read_code_log
 from cowrie_meas.dynamic import sine_fit
@@ -17,7 +18,8 @@ START = ".param start_phase=0\n"
 # The record is simulated as four segments side by side, each from power-up, so that its wall time
 # is about a quarter. Each segment scores five codes, and its source starts five frames (625 us, 225
 # degrees of the tone) after the previous one's, so that the scored codes of all four lie on one
-# grid of 20 frames.
+# grid of 20 frames. Each segment carries the circuit's white input-referred noise, sized by a .noise
+# run at the same corner (benches/thermal.py), with a seed of its own.
 SEGMENTS = [(0.0, 0.0), (625e-6, 225.0), (1250e-6, 450.0), (1875e-6, 675.0)]
 
 # The segments start with the settings of the runner's first retry (Gear, 2 ns maximum step).
@@ -28,8 +30,18 @@ SEGMENTS = [(0.0, 0.0), (625e-6, 225.0), (1250e-6, 450.0), (1875e-6, 675.0)]
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 try:
+    floor = thermal.white_floor(folder / "noise_floor")
     decks = [
-        (folder / f"segment_{index}", compose(DECK, {START: f".param start_phase={phase:g}\n"}))
+        (
+            folder / f"segment_{index}",
+            compose(
+                DECK,
+                {
+                    START: f".param start_phase={phase:g}\n",
+                    thermal.PLACEHOLDER: thermal.source(floor, thermal.length(DECK), index),
+                },
+            ),
+        )
         for index, (_, phase) in enumerate(SEGMENTS)
     ]
     reruns = run(decks, niceness=0, start=1)
@@ -53,6 +65,7 @@ centres, codes = np.concatenate(centres), np.concatenate(codes)
 if codes.size < MIN_CODES:
     sys.exit(f"{codes.size} scored codes, need {MIN_CODES}")
 fit = sine_fit(centres, codes, TONE)
+print(f"noise_floor_nv = {floor * 1e9:.1f}")
 print(f"segment_reruns = {reruns}")
 print(f"scored_codes = {codes.size}")
 print(f"amplitude_codes = {fit.amplitude:.2f}")

@@ -6,7 +6,9 @@ vsupply vdda 0 {vdd}
 
 * 0.891 of the 300 mV full scale, started at a given phase
 .param start_phase=0
-vdiff diff 0 sin(0 0.2673 1k 0 0 {start_phase})
+vdiff diff nz sin(0 0.2673 1k 0 0 {start_phase})
+* the circuit's input-referred thermal noise in series; benches/tone.py puts in its samples
+vnoise nz 0 0
 einp inp_source 0 vol='0.35 + v(diff)/2'
 einn inn_source 0 vol='0.35 - v(diff)/2'
 rinp inp_source vinp 1k

@@ -285,10 +285,28 @@ A channel level at a clock-locked period
    d6f5eb5 read at tt_1v20_27c on the extracted core, a random edge phase with a fixed seed, whole
    periods over about one frame on a 256 MHz grid): the counted duty was off by more than 2e-3
    (0.2% of full scale) at 0.22% of the levels and by more than 1e-3 at 0.85%, by 5.05e-3 at
-   worst, and by 2.05e-4 rms. Whether a comparator's own noise moves the edges far
-   enough in silicon is not known from any run here, since ngspice's devices are silent in
-   transient. Dither, or the fine time interpolation planned for the stretch row, would remove it;
-   neither is built, and the row stands in ``signoff/pending`` with its figure.
+   worst, and by 2.05e-4 rms.
+
+   Fix: the channel and tone runs carry the circuit's own thermal noise. ngspice's devices are
+   silent in a transient run, and silicon's are not: each edge of the modulator comes early or
+   late by the noise integrated over the phase before it, and the edges after it keep that shift,
+   so the sampling phases wander through a window. Each channel and tone run first runs the noise
+   bench's deck at its corner from 1 kHz to 10 MHz and takes the lowest input-referred density in
+   that band, the white floor of the resistors and the op-amp (126.2 nV/sqrt(Hz) at tt_1v20_27c,
+   at 251 kHz); flicker noise below it, the op-amp's rise above it and the comparator's noise are
+   left out, so the runs hold less noise than the circuit makes. A seeded source of that density
+   (one Gaussian sample every 20 ns, fixed seed, ``benches/thermal.py``) sits in series with the
+   differential input. At +120 mV the white floor moves each high phase by 0.31 ns rms and each
+   low phase by 0.09 ns. ``signoff sim`` of the channel at tt_1v20_27c then read 22435 of 32080
+   clocks high at +120 mV (0.699345) and 0.0263% of full scale over the five levels, against
+   0.3493% without the noise; the segment at +120 mV took 381 CPU s against 365 s without it, run
+   side by side on an otherwise idle machine. The same count for the ideal modulator with that
+   floor (``python3 tools/clock_lock.py``, same levels and seed) leaves 0.07% of the levels off by
+   more than 2e-3 and 0.45% by more than 1e-3, 3.01e-3 at worst and 1.96e-4 rms: the white floor
+   alone narrows the locked levels but does not remove them. A steady input that lands on one
+   still reads up to about 0.3% of full scale off in one window. Deliberate dither of the period,
+   or the fine time interpolation planned for the stretch row, would remove that; neither is
+   built.
 
 Bias
 ----
