@@ -300,13 +300,22 @@ A channel level at a clock-locked period
    low phase by 0.09 ns. ``signoff sim`` of the channel at tt_1v20_27c then read 22435 of 32080
    clocks high at +120 mV (0.699345) and 0.0263% of full scale over the five levels, against
    0.3493% without the noise; the segment at +120 mV took 381 CPU s against 365 s without it, run
-   side by side on an otherwise idle machine. The same count for the ideal modulator with that
+   side by side on an otherwise idle machine. The CI run of commit 33d802f read the same figure
+   there, and 0.0312% at ss_1v14_0c, 0.0269% at ss_1v14_85c, 0.0378% at ff_1v26_0c and 0.0575% at
+   ff_1v26_85c, with floors of 108 to 144.7 nV/sqrt(Hz). The same count for the ideal modulator with that
    floor (``python3 tools/clock_lock.py``, same levels and seed) leaves 0.07% of the levels off by
    more than 2e-3 and 0.45% by more than 1e-3, 3.01e-3 at worst and 1.96e-4 rms: the white floor
    alone narrows the locked levels but does not remove them. A steady input that lands on one
    still reads up to about 0.3% of full scale off in one window. Deliberate dither of the period,
    or the fine time interpolation planned for the stretch row, would remove that; neither is
    built.
+
+   The tone carries the same noise. ``signoff sim`` of the tone at tt_1v20_27c read 61.8 dB with
+   it, against 66.29 dB without it in the CI run of commit d6f5eb5 (and 63.81 dB in that of
+   4d6213e, with other time points). Its residual over 20 codes, 0.154 mV rms at the input, is
+   about the 0.13 mV that the architecture's SNDR budget gives to clock quantisation and the
+   alignment residual for an ideal modulator, whose edges meet the clock at random phases; the
+   noiseless runs met fewer phases, and their figure followed the time points.
 
 Bias
 ----

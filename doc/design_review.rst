@@ -166,7 +166,7 @@ the decoder bench and the model, which are built after this table's run.
        gain, and a larger Miller capacitor. Both margins are above 62 degrees at the fast corners
        on the schematic.
      - stability at every corner, extracted; the shift is in the design notes
-     - met: 69.4 and 66.42 degrees at ff_1v26_85c, extracted, in the CI runs of commits bd9e89c and d6f5eb5 (71.53 and 70.1 on the schematic)
+     - met: 69.4 and 66.42 degrees at ff_1v26_85c, extracted, in the CI runs of commits bd9e89c, d6f5eb5 and 33d802f (71.53 and 70.1 on the schematic)
    * - 17
      - The limit cycle at ss_1v14_0c, 1.589 MHz on the schematic, falls to about 1.56 MHz with
        routing capacitance, close to the 1.5 MHz limit.
@@ -174,7 +174,7 @@ the decoder bench and the model, which are built after this table's run.
      - The range is centred on the extracted core (input pair 2.45u/1u). Narrowing it was tried
        and moved it by 1 to 3% (design notes), so 8% inside both ends is not reached.
      - limit_cycle and startup at every corner and crossing, extracted
-     - row met at every corner and crossing (1.5951 to 3.286 MHz, extracted, CI runs of commits bd9e89c and d6f5eb5); the 8% aim is missed, 6.3% and 6.1%
+     - row met at every corner and crossing (1.5951 to 3.286 MHz, extracted, CI runs of commits bd9e89c, d6f5eb5 and 33d802f); the 8% aim is missed, 6.3% and 6.1%
    * - 18
      - The DAC makes before it breaks at a rising edge of mod, and the channel run at
        ss_1v14_85c stops at 0.970168 ms with "timestep too small".
@@ -187,7 +187,7 @@ the decoder bench and the model, which are built after this table's run.
        Such stops remain rare events, so the long benches rerun a stopped run at once with other
        time points (2 ns and 5 ns maximum steps, Gear and trapezoidal) and print the count.
      - channel at ss_1v14_85c
-     - open: the channel ran through at every corner in the CI run of commit d6f5eb5, with a figure at ss_1v14_85c (0.0108%) and ff_1v26_85c (0.0125%); stops still happen (one channel segment at ss_1v14_0c in that run, at 25.6 us, and a tone segment at 843.996 us in the run of 4d6213e), and the runner's reruns work round them without removing their cause
+     - open: the channel ran through at every corner in the CI run of commit 33d802f with no rerun, with a figure at ss_1v14_85c (0.0269%) and ff_1v26_85c (0.0575%); stops still happen (one channel segment at ss_1v14_0c at 25.6 us in the run of d6f5eb5, and a tone segment at 843.996 us in the run of 4d6213e), and the runner's reruns work round them without removing their cause
    * - 19
      - 655 time points a simulated us at tt_1v20_27c, and 13,759 CPU s for the first cut's CI run
        before extraction.
@@ -197,14 +197,14 @@ the decoder bench and the model, which are built after this table's run.
        segments, side by side; the decoder's first window at the release of reset, 12 us into
        each run, instead of a frame later. The extracted core costs 60% more a time point.
      - CPU record in the README
-     - met for wall time, open for CPU time: 3,597 s (60 minutes) of wall time and 23,881 s of user CPU time in the CI run of commit d6f5eb5, against 75 minutes and 10,000 s; what holds the step and the levers that remain are in the README
+     - met for wall time, open for CPU time: 3,996 s (67 minutes) of wall time and 25,836 s of user CPU time in the CI run of commit 33d802f, against 75 minutes and 10,000 s; what holds the step and the levers that remain are in the README
    * - 20
      - Corrected codes next to a step move by up to 4 codes, as large as the channel figures.
      - moderate
      - The channel scores each window's duty before the correction (high over total clocks,
        logged by the testbench monitor with the window's edges).
      - channel
-     - met: the channel scores the counted duty of windows at a constant level (CI run of commit d6f5eb5); the channel row is missed at tt_1v20_27c for another cause, a clock-locked modulator period (design notes)
+     - met: the channel scores the counted duty of windows at a constant level, and the row is met at every corner, 0.0575% at worst (CI run of commit 33d802f, with the circuit's white noise floor in the run; without it a clock-locked period read 0.3493% at tt_1v20_27c, design notes)
    * - 21
      - A rising edge in the same clock as a tick, while an older tick is still armed, leaves the
        new tick armed, so the next edge closes a one-period window and emits it without OVER.
@@ -218,14 +218,14 @@ the decoder bench and the model, which are built after this table's run.
      - minor
      - The residual is divided by its degrees of freedom (N - 3).
      - tone; a test of the fit on 4000 records with known noise
-     - met: tests/test_meas_dynamic.py passes; the tone read 66.29 dB with 20 codes (CI run of commit d6f5eb5)
+     - met: tests/test_meas_dynamic.py passes; the tone read 61.8 dB with 20 codes (CI run of commit 33d802f, with the noise floor)
    * - 23
      - The replica loop in cowrie_bias has no stability bench.
      - minor
      - The loop is a subcircuit of its own, broken at g by a Tian probe, with a row of 55 degrees
        at every corner.
      - bias_loop, a row of the project's own configuration, and the crossing runs
-     - met: 79.15 degrees or more at every corner (CI run of commit d6f5eb5)
+     - met: 79.15 degrees or more at every corner (CI runs of commits d6f5eb5 and 33d802f)
    * - 24
      - Saturation margins of 46 to 86 mV on the comparator tail, the op-amp's loads and the bias
        sink, and a design note that gave 0.28 V for 0.232 V.
