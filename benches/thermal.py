@@ -2,7 +2,8 @@
 
 ngspice's devices are silent in a transient run, so a noiseless run of the channel can meet a
 modulator period that is a whole number of clocks and keep every edge at the same sampling phase
-for a whole window, which no chip does. These runs therefore carry an input-referred noise source
+for a whole window, where a chip's own noise moves the edges from period to period. These runs
+therefore carry an input-referred noise source
 sized by a .noise run of the same circuit at the same corner: the noise bench's deck (integrator
 with the comparator as its load, loop opened) is run from 1 kHz to 10 MHz, and the lowest
 input-referred density in that band, the white floor of the resistors and the op-amp, is taken.
