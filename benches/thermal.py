@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.segments import SegmentError, compose
+from benches.segments import TROUBLE, SegmentError, compose
 
 NOISE_DECK = "benches/noise.sp"
 ANALYSIS = "noise v(outp,outn) vinput dec 50 20 4k\n"
@@ -49,7 +49,7 @@ def white_floor(folder):
     with open(folder / "floor.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "floor.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "floor.log").read_text()
-    if result.returncode != 0 or "rror" in text:
+    if result.returncode != 0 or any(word in text for word in TROUBLE):
         raise SegmentError(f"the noise floor run failed; see {folder / 'floor.log'}")
     try:
         data = np.loadtxt(folder / "floor.txt", ndmin=2)

@@ -310,7 +310,7 @@ A channel level at a clock-locked period
    or the fine time interpolation planned for the stretch row, would remove that; neither is
    built.
 
-   The tone carries the same noise. ``signoff sim`` of the tone at tt_1v20_27c read 61.8 dB with
+   The tone carries the same noise. ``signoff sim`` of the tone at tt_1v20_27c (extracted core) read 61.8 dB with
    it, against 66.29 dB without it in the CI run of commit d6f5eb5 (and 63.81 dB in that of
    4d6213e, with other time points). Its residual over 20 codes, 0.154 mV rms at the input, is
    about the 0.13 mV that the architecture's SNDR budget gives to clock quantisation and the
