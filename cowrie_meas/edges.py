@@ -48,3 +48,28 @@ def duty_frequency(rising, falling, start=-np.inf, stop=np.inf, min_periods=2):
 
     span = rising[-1] - rising[0]
     return _high_times(rising, falling).sum() / span, periods / span
+
+
+def recovery_time(rising, falling, release, settled_duty, tolerance=1e-3, min_periods=5):
+    """Time from release to the start of the first whole period from which on every whole period's
+    duty cycle is within tolerance of settled_duty, relative to it. At least min_periods periods
+    must stay within it, or the signal is taken as never settling."""
+    rising = np.asarray(rising, dtype=float)
+    if rising.ndim != 1 or not np.all(np.isfinite(rising)) or np.any(np.diff(rising) <= 0):
+        raise ValueError("rising edges must be finite and strictly increasing")
+    if not (np.isfinite(release) and 0 < settled_duty < 1):
+        raise ValueError(f"release {release} s or settled duty {settled_duty} is not usable")
+
+    rising = rising[rising >= release]
+    if rising.size < 2:
+        raise ValueError(f"{max(rising.size - 1, 0)} whole periods after {release:.6g} s, the signal does not come back")
+    _, duty = period_duty(rising, falling)
+
+    outside = np.flatnonzero(np.abs(duty - settled_duty) > tolerance * settled_duty)
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if duty.size - first < min_periods:
+        raise ValueError(
+            f"{duty.size - first} whole periods within {tolerance:g} of duty {settled_duty:.6g} at the end,"
+            f" need {min_periods}"
+        )
+    return rising[first] - release

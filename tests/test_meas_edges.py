@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cowrie_meas.edges import crossings, duty_frequency, period_duty
+from cowrie_meas.edges import crossings, duty_frequency, period_duty, recovery_time
 
 FREQUENCY = 2.3e6
 PERIOD = 1 / FREQUENCY
@@ -75,3 +75,66 @@ def test_too_few_periods():
 def test_edges_must_alternate():
     with pytest.raises(ValueError, match="2 falling edges"):
         duty_frequency([0.0, 1.0, 2.0], [0.3, 0.5, 1.3])
+
+
+def test_recovery_time_at_known_period():
+    # held high across the release, then four periods off the settled duty
+    duties = [0.5] * 3 + [0.9] * 3 + [0.6, 0.76, 0.7508, 0.7507] + [0.75] * 9
+    time, value = square_wave(duties, 0.2 * PERIOD, 18.9 * PERIOD, seed=4)
+    value[(time > 3.2 * PERIOD) & (time < 6.8 * PERIOD)] = SUPPLY
+    rising, falling = crossings(time, value, SUPPLY / 2)
+    release = 6.3 * PERIOD
+
+    # 0.7507 is within 0.1% of 0.75, while 0.7508 is not, though within 1e-3 absolute
+    assert recovery_time(rising, falling, release, 0.75) == pytest.approx(2.7 * PERIOD, rel=1e-6)
+    assert recovery_time(rising, falling, release, 0.75, tolerance=2e-3) == pytest.approx(1.7 * PERIOD, rel=1e-6)
+    assert recovery_time(rising, falling, release, 0.75, tolerance=0.02) == pytest.approx(0.7 * PERIOD, rel=1e-6)
+    assert recovery_time(rising, falling, release, 0.75, tolerance=1e-4) == pytest.approx(3.7 * PERIOD, rel=1e-6)
+
+
+def test_recovery_time_late_excursion_counts():
+    duties = [0.75] * 4 + [0.7] + [0.75] * 8
+    time, value = square_wave(duties, 0.1 * PERIOD, 12.9 * PERIOD, seed=5)
+    rising, falling = crossings(time, value, SUPPLY / 2)
+    assert recovery_time(rising, falling, 0.5 * PERIOD, 0.75) == pytest.approx(4.5 * PERIOD, rel=1e-6)
+
+
+def test_recovery_time_swapped_edges_never_settle():
+    time, value = square_wave([0.75] * 12, 0.1 * PERIOD, 11.9 * PERIOD, seed=6)
+    rising, falling = crossings(time, value, SUPPLY / 2)
+    assert recovery_time(rising, falling, 0.5 * PERIOD, 0.75) == pytest.approx(0.5 * PERIOD, rel=1e-6)
+    with pytest.raises(ValueError, match="0 whole periods within"):
+        recovery_time(falling, rising, 0.5 * PERIOD, 0.75)
+
+
+def test_recovery_time_too_few_settled_periods():
+    duties = [0.6] * 8 + [0.75] * 4
+    time, value = square_wave(duties, 0.1 * PERIOD, 11.9 * PERIOD, seed=7)
+    rising, falling = crossings(time, value, SUPPLY / 2)
+    with pytest.raises(ValueError, match="3 whole periods within"):
+        recovery_time(rising, falling, 0.5 * PERIOD, 0.75)
+    assert recovery_time(rising, falling, 0.5 * PERIOD, 0.75, min_periods=3) == pytest.approx(7.5 * PERIOD, rel=1e-6)
+
+
+def test_recovery_time_signal_never_comes_back():
+    time, value = square_wave([0.75] * 4, 0.1 * PERIOD, 8 * PERIOD, seed=8)
+    value[time > 3.5 * PERIOD] = SUPPLY
+    rising, falling = crossings(time, value, SUPPLY / 2)
+    with pytest.raises(ValueError, match="0 whole periods after.*does not come back"):
+        recovery_time(rising, falling, 3.6 * PERIOD, 0.75)
+
+
+@pytest.mark.parametrize(
+    "rising, falling, release, duty, message",
+    [
+        ([], [], 0.0, 0.75, "1 whole periods|0 whole periods"),
+        ([0.0, 2.0, 1.0], [0.5, 1.5], 0.0, 0.75, "strictly increasing"),
+        ([0.0, np.nan, 2.0], [0.5, 1.5], 0.0, 0.75, "strictly increasing"),
+        ([0.0, 1.0, 2.0], [0.5, 1.5], np.nan, 0.75, "not usable"),
+        ([0.0, 1.0, 2.0], [0.5, 1.5], 0.0, 75.0, "not usable"),
+        ([0.0, 1.0, 2.0], [0.5, 0.7, 1.5], 0.0, 0.75, "2 falling edges"),
+    ],
+)
+def test_recovery_time_garbled_input(rising, falling, release, duty, message):
+    with pytest.raises(ValueError, match=message):
+        recovery_time(rising, falling, release, duty)
