@@ -381,9 +381,10 @@ Operating points at the extreme corners
 
    Every device keeps 50 mV or more over its saturation voltage at both corners; the least are
    the op-amp loads and the bias sink at ff_1v26_85c. At ss_1v14_85c the CMFB tails keep 61.1 mV
-   and the bias sink 60.7 mV. The comparator tail at the -1 dBFS peaks is a row of the crossing
-   runs (99.85 mV at ss_bcs_1v14_85c in the CI run of commit bd9e89c). The headroom bench has no
-   row, so ``signoff run`` does not run it; these figures are from ``signoff sim``.
+   and the bias sink 60.7 mV. Every margin of the headroom bench, and the comparator tail at the
+   -1 dBFS peaks, is a row of 50 mV at every corner and crossing. At the crossing ss_bcs_1v14_85c
+   the CMFB tails keep only 24.8 mV (0.2041 V against a vdsat of 0.1793 V) and miss that row,
+   and the bias sink keeps 54.9 mV there.
 
 Schematic and extracted, side by side
    The limit cycle and both phase margins of the op-amp in the integrator, from ``signoff sim``

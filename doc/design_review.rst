@@ -225,15 +225,15 @@ the decoder bench and the model, which are built after this table's run.
      - The loop is a subcircuit of its own, broken at g by a Tian probe, with a row of 55 degrees
        at every corner.
      - bias_loop, a row of the project's own configuration, and the crossing runs
-     - met: 79.15 degrees or more at every corner (CI runs of commits d6f5eb5 and 33d802f)
+     - met: 79.15 degrees or more at every corner (CI runs of commits d6f5eb5 and 33d802f), and 79.77 degrees or more at the crossings in signoff sim runs
    * - 24
      - Saturation margins of 46 to 86 mV on the comparator tail, the op-amp's loads and the bias
        sink, and a design note that gave 0.28 V for 0.232 V.
      - minor
      - The note is corrected. The comparator tail runs at a third of its density, the replica
        amplifier's loads are wider, and the CMFB tails were kept out of triode.
-     - headroom at every corner, comparator_tail in the crossing runs
-     - met in runs of the headroom bench by signoff sim (50 mV or more over vdsat, design notes); comparator_tail 99.85 mV at ss_bcs_1v14_85c in the CI run of commit bd9e89c. The headroom bench has no row, so signoff run does not run it
+     - headroom and comparator_tail at every corner and crossing
+     - open: every margin of headroom and comparator_tail is a row of 50 mV at every corner and crossing; in signoff sim runs the CMFB tails keep 24.8 mV at ss_bcs_1v14_85c, and every other margin 53.7 mV or more (design notes); comparator_tail 99.85 mV at ss_bcs_1v14_85c in the CI run of commit bd9e89c
    * - 25
      - The pending reason for the SNDR row says that the 64 dB stretch also needs the fine
        delay-line interpolator, which no run shows.
