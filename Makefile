@@ -2,7 +2,15 @@ CORNER ?= tt_1v20_27c
 SEED ?= 7
 CONFIG := signoff/cowrie.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON ?= python3
+
+# python environment
+VENV := build/venv
+VENV_STAMP := $(VENV)/.installed
+PYTHON_PACKAGES := numpy scipy pytest klayout
+PYTHON := $(VENV)/bin/python
+
+# The venv goes first on the path, because signoff starts the benches' scripts as plain python3.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # the benches' post scripts import the measurement package from here
 export PYTHONPATH := $(CURDIR)
@@ -13,24 +21,32 @@ all: build
 
 build: build/rtl/cowrie_decoder_monitor.vvp
 
+# The old venv is removed first, so that python3 below is the machine's own and a failed install
+# is redone from the start.
+$(VENV_STAMP):
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir $(PYTHON_PACKAGES)
+	touch $@
+
 # the decoder as the channel and tone benches run it in d_cosim
 build/rtl/cowrie_decoder_monitor.vvp: benches/decoder_monitor.sv rtl/cowrie_decoder.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s cowrie_decoder_monitor -o $@ $^
 
-sim: build layout
+sim: build layout $(VENV_STAMP)
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 	signoff sim $(CONFIG) tone --corner $(CORNER)
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
-mc: build layout
+mc: build layout $(VENV_STAMP)
 	signoff sim $(CONFIG) offset --corner tt_1v20_27c --samples 30 --seed $(SEED)
 
 test: build pytest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-pytest:
+pytest: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
 
 # The channel configuration runs on most of the cores while the others follow one another on
@@ -39,7 +55,7 @@ MAIN_CONFIG := signoff/cowrie.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 # only OPEN and PASS let CI through
-signoff: build layout
+signoff: build layout $(VENV_STAMP)
 	@mkdir -p build/logs
 	@signoff run $(MAIN_CONFIG) -j 8 > build/logs/$(notdir $(MAIN_CONFIG:.toml=.log)) 2>&1 & \
 	for config in $(SIDE_CONFIGS); do \
@@ -65,7 +81,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 # magic runs in build/layout, so its scratch files stay there; it writes no
 # EXTBlock over poly resistors, which KLayout adds afterwards
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/extblock.py | $(VENV_STAMP)
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
@@ -73,10 +89,10 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	$(PYTHON) layout/extblock.py $@
 
 # the layout pictures in doc/, drawn by KLayout from the GDS
-pictures: layout
+pictures: layout $(VENV_STAMP)
 	for cell in $(DRAWN); do $(PYTHON) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
 
-drc lvs pex: layout
+drc lvs pex: layout $(VENV_STAMP)
 	@for cell in $(DRAWN); do \
 	    signoff run signoff/$$cell.toml --only $@ || exit 1; \
 	done

@@ -143,8 +143,9 @@ built yet (see `signoff/pending`).
 | Netgen | signoff's LVS comparison |
 | Python 3 with numpy, scipy and pytest | the measurement package `cowrie_meas`, the benches' scripts and their tests |
 
-`.ci/run` installs the Python packages into `build/venv`, checks that the tools above are on the
-path, and then calls `make test`.
+The first target that needs Python makes `build/venv` from the machine's `python3`, with numpy,
+scipy, pytest and klayout, and every recipe runs with that venv first on its path. `.ci/run`
+checks that the tools above are on the path and then calls `make test`.
 
 ## Files
 
