@@ -316,6 +316,8 @@ proc pin {name layer x y} {
 
 # pmos row, input pair in the middle
 set gap 0.4
+# wells on different nets (NW.b1)
+set well_gap 1.8
 lassign [finger XM4] width length fingers
 mos XPAIR pmos $width $length [expr {2 * $fingers}] {centre 0} {bottom 0} top
 mos XDUML pmos $width $length 1 [list right [left XPAIR]] {bottom 0} top
@@ -325,14 +327,15 @@ lassign [finger XM3] width length fingers
 mos XM3A pmos $width $length [expr {$fingers / 2}] [list right [expr {[left XDUML] - $gap}]] {bottom 0} top
 mos XM3B pmos $width $length [expr {$fingers / 2}] [list left [expr {[right XDUMR] + $gap}]] {bottom 0} top
 
+# the cmfb sense pairs each sit in a well of their own
 set edge [left XM3A]
-foreach name {XM13 XM16 XM15 XM20 XM1} {
-    mos $name pmos {*}[finger $name] [list right [expr {$edge - $gap}]] {bottom 0} top
+foreach {name space} [list XM13 $gap XM16 $well_gap XM15 $gap XM20 $well_gap XM1 $gap] {
+    mos $name pmos {*}[finger $name] [list right [expr {$edge - $space}]] {bottom 0} top
     set edge [left $name]
 }
 set edge [right XM3B]
-foreach name {XM14 XM18 XM17 XM21 XM10 XM11} {
-    mos $name pmos {*}[finger $name] [list left [expr {$edge + $gap}]] {bottom 0} top
+foreach {name space} [list XM14 $gap XM18 $well_gap XM17 $gap XM21 $well_gap XM10 $gap XM11 $gap] {
+    mos $name pmos {*}[finger $name] [list left [expr {$edge + $space}]] {bottom 0} top
     set edge [right $name]
 }
 
@@ -467,11 +470,27 @@ track $vcmfb_y [column XM15 0] [column XM17 1]
 # n-well ties under the pmos row, substrate ties above and below the nmos rows
 set west [expr {[left XM1] - 0.6}]
 set east [expr {[right XM11] + 0.6}]
-ntap $west $ntap_y $east
-rect nwell [expr {$west - 0.5}] [expr {$ntap_y - 0.55}] [expr {$east + 0.5}] [upper XM11]
+set well_bottom [expr {$ntap_y - 0.55}]
+set vdda_wells [list [expr {$west - 0.5}] [expr {[left XM15] - $well_gap}] \
+    [left XM13] [right XM14] [expr {[right XM17] + $well_gap}] [expr {$east + 0.5}]]
+foreach {x1 x2} $vdda_wells {
+    rect nwell $x1 $well_bottom $x2 [upper XM11]
+    ntap [expr {max($x1 + 0.5, $west)}] $ntap_y [expr {min($x2 - 0.5, $east)}]
+}
 foreach pair $supply {
     tap {*}$pair $ntap_y
 }
+
+# sense pair wells, each tied to its common source
+foreach {one other} {XM15 XM16 XM18 XM17} {
+    set x1 [left $one]
+    set x2 [right $other]
+    rect nwell $x1 $well_bottom $x2 [upper $one]
+    ntap [expr {$x1 + 0.5}] $ntap_y [expr {$x2 - 0.5}]
+}
+tap XM16 0 $ntap_y
+tap XM18 1 $ntap_y
+
 ptap $west $ptap_y $east
 foreach {name k} {XM16 1 XM18 0 XM22 0 XM23 1} {
     tap $name $k $ptap_y

@@ -39,12 +39,13 @@ XM12 vref vref vssa vssa sg13_lv_nmos w=4u l=12u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * 1.4 uA each, same density as XM3
 XM13 cmtailp vb1 vdda vdda sg13_lv_pmos w=5.6u l=2u as=1.68p ad=1.68p ps=11.8u pd=11.8u
 XM14 cmtailn vb1 vdda vdda sg13_lv_pmos w=5.6u l=2u as=1.68p ad=1.68p ps=11.8u pd=11.8u
-* moderate inversion, so the low gm holds the CMFB crossover well below the vcmfb pole, and short
-* enough that the tails keep 50 mV over vdsat at ss_1v14_85c with the wells on vdda
-XM15 vcmfb outp cmtailp vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM16 vssa vcm cmtailp vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM17 vcmfb outn cmtailn vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM18 vssa vcm cmtailn vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* moderate inversion, so the low gm holds the CMFB crossover well below the vcmfb pole
+* wells on their own common source remove the body effect, so the tails keep 50 mV over vdsat
+* at ss_bcs_1v14_85c
+XM15 vcmfb outp cmtailp cmtailp sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM16 vssa vcm cmtailp cmtailp sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM17 vcmfb outn cmtailn cmtailn sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM18 vssa vcm cmtailn cmtailn sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * equal to XM8 and XM9, so each side's controlled load mirrors 1:1 and holds 1.4 uA at balance
 XM19 vcmfb vcmfb vssa vssa sg13_lv_nmos w=1.2u l=6u as=0.36p ad=0.36p ps=3u pd=3u
 
