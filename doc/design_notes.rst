@@ -60,9 +60,10 @@ Phase margin of 52 degrees at the fast corners
 CMFB margin lost to the input pair's well
    With the input pair's bulk on ``tail``, the pair's n-well hangs on that node, and no MOS model
    carries the well's capacitance to the substrate (Magic's extraction for this kit carries none
-   either). Every PMOS well of the op-amp is now on VDDA, and the tail XM3 still keeps 175 mV over
-   its vdsat at ss_1v14_0c on the extracted core. The body effect of the pair alone cost 1.3 degrees
-   of CMFB margin at ff_1v26_85c (57.7 to 56.4 degrees).
+   either). The input pair's wells, and every other PMOS well of the op-amp but those of the CMFB
+   sense pairs, are now on VDDA, and the tail XM3 still keeps 175 mV over its vdsat at ss_1v14_0c
+   on the extracted core. The body effect of the pair alone cost 1.3 degrees of CMFB margin at
+   ff_1v26_85c (57.7 to 56.4 degrees).
 
 CMFB crossover next to the vcmfb pole
    The CMFB loop crossed 0 dB at 7.2 MHz with 124 degrees of lag, which grew by 23 degrees from
@@ -71,6 +72,57 @@ CMFB crossover next to the vcmfb pole
    gain and moves the crossover away from the vcmfb pole. A 1u/3u pair gave 79 degrees but left
    the CMFB tails XM13 and XM14 29 mV into triode at ss_1v14_85c on the extracted core, because
    the pairs' Vsg grew with their wells on VDDA. With 2u/2u the tails keep 61 mV over vdsat there.
+
+CMFB tails short of headroom at ss_bcs_1v14_85c
+   At the crossing ss_bcs_1v14_85c the CMFB tails XM13 and XM14 kept 24.8 mV over their vdsat
+   (0.2041 V against 0.1793 V, ``signoff sim`` of the headroom bench, extracted core), under the
+   50 mV row, and 61.1 mV at ss_1v14_85c. A tail's Vds is VDDA less VCM and the Vsg of its sense
+   pair. With the bcs rppd the bias current is at its highest, which raises the vdsat of every vb1
+   mirror, while the slow devices at 85 C give the sense pairs their largest Vsg, and the body
+   effect of their wells on VDDA added to it.
+
+   Four changes were simulated at that crossing on the schematic, in scratch copies of the
+   ``signoff sim`` decks, where the unchanged op-amp read 25.4 mV. The CMFB margin of each is from
+   the stability bench at ff_1v26_85c on the schematic, which read 70.1 degrees before.
+
+   ===========================================  ========  ==========  ==========  ==========
+   change                                       Vds, V    vdsat, V    margin, mV  PM CMFB
+   ===========================================  ========  ==========  ==========  ==========
+   vb1 diode and its mirrors twice as wide      0.2030    0.1557      47.3        \-
+   sense pairs 3u/2u                            0.2341    0.1792      54.9        66.75
+   sense pairs 4u/2u                            0.2533    0.1792      74.0        64.24
+   sense pairs' bulk on their common source     0.2418    0.1792      62.5        69.78
+   ===========================================  ========  ==========  ==========  ==========
+
+   Half the current density lowered the vdsat by only 24 mV, because the mirrors already run near
+   weak inversion at 85 C. Wider sense pairs lower their Vsg only by raising their gm, which brings
+   back the loop gain that moderate inversion was chosen to hold down. Each sense pair now sits in
+   an n-well of its own, tied to its common source (cmtailp or cmtailn) by a tap under the pair and
+   kept 1.8 um from the VDDA wells (NW.b1), which widens the op-amp from 3530 to 3753 um2.
+
+   In ``signoff sim`` runs on the extracted core the tails keep 61.9 mV at ss_bcs_1v14_85c
+   (0.2411 V against 0.1793 V), 103.1 mV at ss_1v14_85c and 135.5 mV at ss_1v14_0c. The CMFB
+   margin is 65.86 degrees at ff_1v26_85c and 65.6 at ff_bcs_1v14_85c, against 66.42 and 66.11
+   before (69.78 and 69.49 on the schematic). The differential margin (69.39 degrees at
+   ff_1v26_85c), the noise (25.669 uVrms at ss_1v14_85c) and the limit cycle (1.5952 MHz at
+   ss_1v14_0c and 3.2593 MHz at ff_1v26_85c) did not move, and the op-amp's unity-gain frequency
+   in place reads 29.59 MHz at ss_1v14_0c in the sign-off run of the op-amp. The offset over 30
+   mismatch samples at tt_1v20_27c read a sigma of 0.930 mV against 0.912 mV before. The
+   extraction numbers the devices anew, so the same seeds fall on other devices.
+
+   No model carries the capacitance of the new wells to the substrate. The junction data of the
+   kit's isolation-box well (0.07 fF/um2 and 0.47 fF/um at zero bias) give about 15 fF for a well
+   of 7.0 by 5.4 um. With 15 fF from each tail node to vssa in a scratch copy of the stability
+   bench, the extracted core read a CMFB margin of 66.45 degrees at ff_1v26_85c and 66.2 at
+   ff_bcs_1v14_85c (67.05 and 66.82 with 30 fF), and a differential margin of 69.17 and 70.18.
+   The capacitor holds the pair's common source at high frequency, which adds a zero near gm/C of
+   a sense device (about 100 MHz) an octave below its pole, and that phase lead outweighs the
+   added gain.
+
+   With 90 fF more from each op-amp output to ground in the same scratch copy, about what a
+   comparator input pair of 8u/1.2u would add, the extracted core read 66.67 and 64.84 degrees
+   (differential and CMFB) at ff_1v26_85c and 67.33 and 64.59 at ff_bcs_1v14_85c, and the
+   unity-gain frequency in the stability bench fell from 29.63 to 26.79 MHz at ss_1v14_0c.
 
 Differential margin of 62 degrees at the fast corners
    A Miller capacitor of 0.38 pF (16 by 16 um) in place of 0.32 pF, with the nulling resistor
@@ -380,11 +432,12 @@ Operating points at the extreme corners
    ======================  =========  =========  ======  =========  ==========  ======
 
    Every device keeps 50 mV or more over its saturation voltage at both corners; the least are
-   the op-amp loads and the bias sink at ff_1v26_85c. At ss_1v14_85c the CMFB tails keep 61.1 mV
+   the op-amp loads and the bias sink at ff_1v26_85c. At ss_1v14_85c the CMFB tails kept 61.1 mV
    and the bias sink 60.7 mV. Every margin of the headroom bench, and the comparator tail at the
    -1 dBFS peaks, is a row of 50 mV at every corner and crossing. At the crossing ss_bcs_1v14_85c
-   the CMFB tails keep only 24.8 mV (0.2041 V against a vdsat of 0.1793 V) and miss that row,
-   and the bias sink keeps 54.9 mV there.
+   the CMFB tails kept only 24.8 mV (0.2041 V against a vdsat of 0.1793 V) until the sense pairs
+   got wells of their own (see "CMFB tails short of headroom at ss_bcs_1v14_85c"), and the bias
+   sink keeps 54.9 mV there.
 
 Schematic and extracted, side by side
    The limit cycle and both phase margins of the op-amp in the integrator, from ``signoff sim``

@@ -231,9 +231,9 @@ the decoder bench and the model, which are built after this table's run.
        sink, and a design note that gave 0.28 V for 0.232 V.
      - minor
      - The note is corrected. The comparator tail runs at a third of its density, the replica
-       amplifier's loads are wider, and the CMFB tails were kept out of triode.
+       amplifier's loads are wider, and the CMFB sense pairs sit in wells on their common source.
      - headroom and comparator_tail at every corner and crossing
-     - open: every margin of headroom and comparator_tail is a row of 50 mV at every corner and crossing; in signoff sim runs the CMFB tails keep 24.8 mV at ss_bcs_1v14_85c, and every other margin 53.7 mV or more (design notes); comparator_tail 99.85 mV at ss_bcs_1v14_85c in the CI run of commit bd9e89c
+     - met in signoff sim runs on the extracted core: every margin of headroom and comparator_tail is a row of 50 mV at every corner and crossing, the CMFB tails keep 61.9 mV at ss_bcs_1v14_85c, and every other margin 53.7 mV or more (design notes); comparator_tail 99.85 mV at ss_bcs_1v14_85c in the CI run of commit bd9e89c
    * - 25
      - The pending reason for the SNDR row says that the 64 dB stretch also needs the fine
        delay-line interpolator, which no run shows.
