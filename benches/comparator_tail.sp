@@ -17,7 +17,7 @@ cload mod 0 5f
 .ic v(xmod.xcmp.a)=0.6 v(xmod.xcmp.b)=0.1
 
 * a copy of the comparator tail at its gate voltage gives its saturation voltage
-xcopy copy xmod.vbc vdda vdda sg13_lv_pmos w=48u l=1u ng=8 as=8.1p ad=9.9p ps=64.8u pd=75.6u
+xcopy copy xmod.vbc vdda vdda sg13_lv_pmos w=192u l=1u ng=24 as=38.9p ad=36.5p ps=217.7u pd=201.1u
 vcopy copy 0 0.8
 
 .control

@@ -15,7 +15,7 @@ cload mod 0 5f
 .ic v(xmod.xcmp.a)=0.6 v(xmod.xcmp.b)=0.1
 
 * copies of the drawn devices at their gate voltages give their saturation voltages
-xcomparator_tail copy_t xmod.vbc vdda vdda sg13_lv_pmos w=48u l=1u ng=8 as=8.1p ad=9.9p ps=64.8u pd=75.6u
+xcomparator_tail copy_t xmod.vbc vdda vdda sg13_lv_pmos w=192u l=1u ng=24 as=38.9p ad=36.5p ps=217.7u pd=201.1u
 vcomparator_tail copy_t 0 0.8
 xopamp_tail copy_a xmod.xint.xamp.vb1 vdda vdda sg13_lv_pmos w=40u l=2u ng=4 as=12p ad=12p ps=80.6u pd=80.6u
 vopamp_tail copy_a 0 0.8

@@ -8,5 +8,6 @@ SETTLE = 4e-6
 
 time, (mod,) = read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "offset.txt"))
 rising, falling = crossings(time, mod, float(os.environ["SIGNOFF_VDD"]) / 2)
-duty, _ = duty_frequency(rising, falling, start=SETTLE, min_periods=10)
+duty, frequency = duty_frequency(rising, falling, start=SETTLE, min_periods=10)
 print(f"offset_mv = {offset_mv(duty):.4f}")
+print(f"freq_mhz = {frequency / 1e6:.4f}")

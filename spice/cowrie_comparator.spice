@@ -1,24 +1,27 @@
 * cowrie_comparator: continuous-time comparator with internal hysteresis
 .subckt cowrie_comparator vdda vssa inp inn mod modb vbc
 
-* tail from the reference replica, about three times the replica current
+* tail from the reference replica, about twelve times the replica current
 * low current density keeps vdsat near 0.14 V, so the tail stays saturated with ss devices and
 * bcs resistors at 1.14 V and 85 C, where the replica current is highest and the pair's Vsg largest
-XMT t vbc vdda vdda sg13_lv_pmos w=48u l=1u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
+* four times the former current with the latch four times wider keeps its speed
+XMT t vbc vdda vdda sg13_lv_pmos w=192u l=1u ng=24 as=38.9p ad=36.5p ps=217.7u pd=201.1u
 
 * input pair in strong inversion, so its overdrive sets the hysteresis
-* 2.45u centres the limit cycle between 1.5 and 3.5 MHz over the corners and crossings, extracted
+* 7.8u/1.4u holds the hysteresis above 160 mV at ss_1v14_0c under mismatch
 * bulk tied to the source, which keeps the tail saturated at ss_1v14_0c
-XMI1 a inn t t sg13_lv_pmos w=2.45u l=1u ng=2 as=0.46p ad=0.83p ps=3.21u pd=6.26u
-XMI2 b inp t t sg13_lv_pmos w=2.45u l=1u ng=2 as=0.46p ad=0.83p ps=3.21u pd=6.26u
+XMI1 a inn t t sg13_lv_pmos w=7.8u l=1.4u ng=2 as=1.48p ad=2.65p ps=8.56u pd=16.96u
+XMI2 b inp t t sg13_lv_pmos w=7.8u l=1.4u ng=2 as=1.48p ad=2.65p ps=8.56u pd=16.96u
 
-* diode loads and cross-coupled pair, W ratio 3
-XMD1 a a vssa vssa sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMD2 b b vssa vssa sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMX1 a b vssa vssa sg13_lv_nmos w=3u l=1u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-XMX2 b a vssa vssa sg13_lv_nmos w=3u l=1u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+* diode loads and cross-coupled pair, W ratio 3 in equal 4u fingers
+* their mismatch sets the spread of the hysteresis: 2 um length halves the current mismatch
+* of 1 um at twice the area, and the ratio in whole fingers cancels narrow-width effects
+XMD1 a a vssa vssa sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMD2 b b vssa vssa sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMX1 a b vssa vssa sg13_lv_nmos w=12u l=2u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+XMX2 b a vssa vssa sg13_lv_nmos w=12u l=2u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 
-* second stage, mirrors of the diode loads into a PMOS mirror
+* second stage, quarter-size mirrors of the diode loads into a PMOS mirror
 XMO1 c a vssa vssa sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMO2 o b vssa vssa sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMQ1 c c vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u

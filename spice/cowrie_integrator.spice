@@ -15,9 +15,10 @@ XRFBP fbp sumn vssa rhigh w=1u l=135.2u
 XRINN vinn sump vssa rhigh w=1u l=135.2u
 XRFBN fbn sump vssa rhigh w=1u l=135.2u
 
-* 1.5 pF, bottom plate on the output so its parasitic does not load the summing node
-XCP sumn outp cap_cmim w=31.6u l=31.5u
-XCN sump outn cap_cmim w=31.6u l=31.5u
+* 1.25 pF, bottom plate on the output so its parasitic does not load the summing node
+* below the 1.5 pF of the first cut, which centres the limit cycle with the larger comparator latch
+XCP sumn outp cap_cmim w=28.8u l=28.8u
+XCN sump outn cap_cmim w=28.8u l=28.8u
 
 * wire loads, with the bottom-plate estimate on each output
 CWSUMP sump vssa 4f
