@@ -17,7 +17,7 @@ cload mod 0 5f
 .control
 option method=gear reltol=1e-4 trtol=1 rshunt=1e12 itl4=20
 save v(mod)
-tran 1n 12u 0 10n
+tran 1n 9u 0 10n
 wrdata offset.txt v(mod)
 .endc
 .end
