@@ -1,9 +1,9 @@
 # device sizes: total width (um), length (um), fingers
 array set size {
-    XMT  {48   1    8}
-    XMI  {2.45 1    2}
-    XMD  {1    1    1}
-    XMX  {3    1    1}
+    XMT  {192  1    24}
+    XMI  {7.8  1.4  2}
+    XMD  {4    2    1}
+    XMX  {12   2    3}
     XMO  {1    1    1}
     XMQ  {2    0.5  1}
     XMN3 {0.5  0.13 1}
@@ -12,6 +12,11 @@ array set size {
     XMP4 {2    0.13 1}
     XMN5 {1    0.13 1}
     XMP5 {2    0.13 1}
+}
+
+# the cross pair is wired as two mirror images, which needs an odd finger count
+if {[lindex $size(XMX) 2] % 2 == 0} {
+    error "XMX: [lindex $size(XMX) 2] fingers are not wired by this script"
 }
 
 # space between separate diffusions in a row
@@ -155,8 +160,8 @@ proc drain_down {inst k y_track} {
     via2 $x $y_track
 }
 
-proc gate_up {inst y_track {via yes}} {
-    set x [gate $inst 0]
+proc gate_up {inst y_track {via yes} {k 0} {shift 0.0}} {
+    set x [expr {[gate $inst $k] + $shift}]
     set y_pad [expr {[edge $inst top] + 0.22}]
     via1 $x $y_pad
     vwire m2 $x $y_pad [expr {$y_track + 0.15}]
@@ -171,9 +176,12 @@ set geometry [dict create]
 # heights, bottom up
 set y_vssa 0.3
 set n_bottom 1.0
-set y_track_b [expr {$n_bottom + max([finger XMX], [finger XMD]) + 0.8}]
-set y_track_a [expr {$y_track_b + 0.55}]
-set pair_bottom [expr {$y_track_a + 0.75}]
+
+# a takes the lower track, so that b's longer stubs from the latch balance a's coupling to the
+# dummies. The tracks are 1 um apart, which cuts their coupling to each other by a third.
+set y_track_a [expr {$n_bottom + max([finger XMX], [finger XMD]) + 0.5}]
+set y_track_b [expr {$y_track_a + 1.0}]
+set pair_bottom [expr {$y_track_b + 1.0}]
 set pair_top [expr {$pair_bottom + [finger XMI]}]
 set y_pair_low_pad [expr {$pair_bottom - 0.22}]
 set y_pair_high_pad [expr {$pair_top + 0.22}]
@@ -183,12 +191,13 @@ set y_t [expr {$y_inn + 0.55}]
 set t_well_top [expr {$y_t + 0.4}]
 set pmos_bottom $pair_bottom
 set y_right_vdda [expr {$pmos_bottom + max([finger XMQ], [finger XMP3], [finger XMP4], [finger XMP5]) + 0.6}]
-set tail_bottom [expr {$n_bottom + 0.3}]
+set tail_well_bottom [expr {$t_well_top + $well_gap}]
+set y_tail_vdda [expr {$tail_well_bottom + 0.4}]
+set tail_bottom [expr {$y_tail_vdda + 0.6}]
 set tail_top [expr {$tail_bottom + [finger XMT]}]
-set y_left_vdda [expr {$tail_top + 0.6}]
-set y_vdda [expr {max($t_well_top, $y_right_vdda + 0.2) + 0.4}]
-set y_jog_low [expr {$y_track_b - 0.1}]
-set y_jog_high [expr {$y_track_a + 0.05}]
+set y_vbc [expr {$tail_top + 0.22}]
+set y_jog_low [expr {$y_track_a - 0.1}]
+set y_jog_high [expr {$y_track_b + 0.05}]
 
 # input pair as A B B A, with a dummy at each end
 set x_pair [expr {$gap / 2.0 + [half_width XMI]}]
@@ -196,25 +205,21 @@ set x_dummy [expr {$x_pair + [half_width XMI] + $gap + [half_width XMI 1]}]
 set y_pair [expr {($pair_bottom + $pair_top) / 2.0}]
 device XMI_L XMI sg13_lv_pmos -$x_pair $y_pair
 device XMI_R XMI sg13_lv_pmos $x_pair $y_pair
-device XDUM_L XMI sg13_lv_pmos -$x_dummy $y_pair nf 1
-device XDUM_R XMI sg13_lv_pmos $x_dummy $y_pair nf 1
+
+# the dummies' inner diffusions are tied on metal1 only, which keeps t's metal2 away from the a drains
+device XDUM_L XMI sg13_lv_pmos -$x_dummy $y_pair nf 1 viasrc 0
+device XDUM_R XMI sg13_lv_pmos $x_dummy $y_pair nf 1 viadrn 0
 set t_well_right [expr {$x_dummy + [half_width XMI 1] + 0.31}]
 
-# diode loads inside, cross-coupled pair outside, every drain on the outer side
+# diode loads inside, cross-coupled pair outside, mirrored about the centre line
 set x_diode [expr {$gap / 2.0 + [half_width XMD]}]
 set x_cross [expr {$x_diode + [half_width XMD] + $gap + [half_width XMX]}]
 set y_diode [expr {$n_bottom + [finger XMD] / 2.0}]
 set y_cross [expr {$n_bottom + [finger XMX] / 2.0}]
 device XMD1 XMD sg13_lv_nmos -$x_diode $y_diode botc 0 viasrc 0
 device XMD2 XMD sg13_lv_nmos $x_diode $y_diode botc 0 viadrn 0
-device XMX1 XMX sg13_lv_nmos -$x_cross $y_cross botc 0 viasrc 0
-device XMX2 XMX sg13_lv_nmos $x_cross $y_cross botc 0 viadrn 0
-
-# tail on the left in its own vdda well
-set x_tail [expr {-$x_pair - [half_width XMI] - $gap - 2 * [half_width XMI 1] - 0.31 - $well_gap - 0.31 \
-    - [half_width XMT]}]
-set x_tail [expr {min($x_tail, -$x_cross - [half_width XMX] - 0.62 - 0.31 - [half_width XMT])}]
-device XMT XMT sg13_lv_pmos $x_tail [expr {($tail_bottom + $tail_top) / 2.0}] topc 0 conn_gates 1 viadrn 0
+device XMX1 XMX sg13_lv_nmos -$x_cross $y_cross botc 0 viasrc 0 conn_gates 1
+device XMX2 XMX sg13_lv_nmos $x_cross $y_cross botc 0 viadrn 0 conn_gates 1
 
 # second stage, each mirror drain under the drain of its load
 set x_mirror_1 [expr {max($x_cross + [half_width XMX] + $gap + [half_width XMO], \
@@ -238,39 +243,39 @@ foreach stage {3 4 5} {
     set x_inverter [expr {$x_inverter + 1.2}]
 }
 
-set left_edge [expr {$x_tail - [half_width XMT] - 0.31}]
-set right_edge [expr {$x_stage(5) + [half_width XMP5] + 0.31}]
+set core_left [expr {-$x_cross - [half_width XMX] - 0.31}]
+set core_right [expr {$x_stage(5) + [half_width XMP5] + 0.31}]
 set right_well_left [expr {$x_load_1 - [half_width XMQ] - 0.31}]
 
+# tail in one row over the rest, in its own vdda well, gate contacts on top
+set x_tail [expr {($core_left + $core_right) / 2.0}]
+device XMT XMT sg13_lv_pmos $x_tail [expr {($tail_bottom + $tail_top) / 2.0}] botc 0 conn_gates 1 viadrn 0
+set tail_left [expr {$x_tail - [half_width XMT]}]
+set tail_right [expr {$x_tail + [half_width XMT]}]
+
 # taps and wells
-tap p [expr {$left_edge + 0.2}] [expr {$right_edge - 0.2}] $y_vssa
-tap n [expr {$left_edge + 0.45}] [expr {$x_tail + [half_width XMT] - 0.15}] $y_left_vdda
-rect nwell $left_edge [expr {$tail_bottom - 0.31}] [expr {$x_tail + [half_width XMT] + 0.31}] \
-    [expr {$y_left_vdda + 0.4}]
+tap p [expr {$core_left + 0.2}] [expr {$core_right - 0.2}] $y_vssa
+tap n [expr {$tail_left + 0.15}] [expr {$tail_right - 0.15}] $y_tail_vdda
+rect nwell [expr {$tail_left - 0.31}] $tail_well_bottom [expr {$tail_right + 0.31}] [expr {$tail_top + 0.31}]
 tap n [expr {-$x_dummy - [half_width XMI 1] + 0.1}] [expr {$x_dummy + [half_width XMI 1] - 0.1}] $y_t
 rect nwell -$t_well_right [expr {$pair_bottom - 0.31}] $t_well_right $t_well_top
-tap n [expr {$right_well_left + 0.45}] [expr {$right_edge - 0.45}] $y_right_vdda
-rect nwell $right_well_left [expr {$pmos_bottom - 0.31}] $right_edge [expr {$y_right_vdda + 0.4}]
+tap n [expr {$right_well_left + 0.45}] [expr {$core_right - 0.45}] $y_right_vdda
+rect nwell $right_well_left [expr {$pmos_bottom - 0.31}] $core_right [expr {$y_right_vdda + 0.4}]
 
-# vdda bus over the pair well joins the two vdda rails
-set x_left_strap [sd XMT 0]
-set x_right_strap [expr {$right_well_left + 0.6}]
-vwire m1 $x_left_strap $y_left_vdda $y_vdda 0.15
-vwire m1 $x_right_strap $y_right_vdda $y_vdda 0.15
-via1 $x_left_strap $y_vdda
-via1 $x_right_strap $y_vdda
-hwire m2 $y_vdda [expr {$x_left_strap - 0.15}] [expr {$x_right_strap + 0.15}] 0.2
+# vdda strap from the right well up to the tail's tap
+set x_vdda [expr {$right_well_left + 0.6}]
+vwire m1 $x_vdda $y_right_vdda $y_tail_vdda 0.15
 
-# tail: vdda up on the even diffusions, t up on the odd ones and over to the pair's tie
+# tail: vdda down on the even diffusions, t down on the odd ones to the pair's tie
 for {set k 0} {$k <= [lindex $size(XMT) 2]} {incr k} {
     if {$k % 2 == 0} {
-        source_up XMT $k $y_left_vdda
+        source_down XMT $k $y_tail_vdda
     } else {
-        vwire m2 [sd XMT $k] [expr {$tail_top - 0.1}] [expr {$y_t + 0.15}]
+        vwire m2 [sd XMT $k] [expr {$tail_bottom + 0.1}] $y_t
     }
 }
-hwire m2 $y_t [expr {[sd XMT 1] - 0.1}] [expr {$x_dummy + [half_width XMI 1] - 0.15}] 0.15
-set y_vbc [expr {$tail_bottom - 0.22}]
+hwire m2 $y_t [expr {min([sd XMT 1], -$x_dummy - [half_width XMI 1]) - 0.1}] \
+    [expr {max([sd XMT [expr {[lindex $size(XMT) 2] - 1}]], $x_dummy + [half_width XMI 1]) + 0.1}] 0.15
 hwire m1 $y_vbc [expr {$x_tail - 0.3}] [expr {$x_tail + 0.3}] 0.08
 
 # pair: drains down to the tracks, sources and dummies up to the tie
@@ -278,7 +283,7 @@ drain_down XMI_L 0 $y_track_a
 drain_down XMI_L 2 $y_track_b
 drain_down XMI_R 0 $y_track_b
 drain_down XMI_R 2 $y_track_a
-foreach x [list [sd XMI_L 1] [sd XMI_R 1] [sd XDUM_L 0] [sd XDUM_L 1] [sd XDUM_R 0] [sd XDUM_R 1]] {
+foreach x [list [sd XMI_L 1] [sd XMI_R 1] [sd XDUM_L 0] [sd XDUM_R 1]] {
     vwire m2 $x [expr {$pair_top - 0.1}] $y_t
     via1 $x $y_t
 }
@@ -306,31 +311,41 @@ foreach inst {XDUM_L XDUM_R} {
     rect m1 [expr {$x - $pad}] [expr {$y_pair_low_pad - 0.14}] [expr {$x + $pad}] [expr {$y_pair_low_pad + 0.08}]
 }
 
-# diode loads and cross-coupled pair
+# diode loads and cross-coupled pair, XMX2 wired as the mirror image of XMX1
 source_down XMD1 1 $y_vssa
 source_down XMD2 0 $y_vssa
-source_down XMX1 1 $y_vssa
-source_down XMX2 0 $y_vssa
-drain_up XMX1 0 $y_track_a
-drain_up XMX2 1 $y_track_b
-drain_up XMD2 1 $y_track_b
 drain_up XMD1 0 $y_track_a
-gate_up XMX1 $y_track_b
+drain_up XMD2 1 $y_track_b
 gate_up XMD1 $y_track_a
 gate_up XMD2 $y_track_b
+set cross_fingers [lindex $size(XMX) 2]
+for {set k 0} {$k <= $cross_fingers} {incr k} {
+    set mirror [expr {$cross_fingers - $k}]
+    if {$k % 2 == 0} {
+        drain_up XMX1 $k $y_track_a
+        drain_up XMX2 $mirror $y_track_b
+    } else {
+        source_down XMX1 $k $y_vssa
+        source_down XMX2 $mirror $y_vssa
+    }
+}
 
-# the right cross gate meets the pair's outer drain above it, and shares its via
-gate_up XMX2 $y_track_a no
+# cross gates joined by the generator's metal1 bar, tapped at the middle finger
+set middle [expr {$cross_fingers / 2}]
+gate_up XMX1 $y_track_b yes $middle
+gate_up XMX2 $y_track_a yes [expr {$cross_fingers - 1 - $middle}]
 
 # second stage
 source_down XMO1 1 $y_vssa
 source_down XMO2 0 $y_vssa
-gate_up XMO1 $y_track_a
-gate_up XMO2 $y_track_b
+
+# the gate stubs keep clear of c and o, whose swing would couple back into a and b
+gate_up XMO1 $y_track_a yes 0 0.2
+gate_up XMO2 $y_track_b yes 0 -0.2
 
 # tracks a and b, of equal length
 set track_left [expr {[sd XMX1 0] - 0.15}]
-set track_right [expr {[gate XMO2 0] + 0.15}]
+set track_right [expr {[gate XMO2 0] - 0.05}]
 hwire m3 $y_track_a $track_left $track_right
 hwire m3 $y_track_b $track_left $track_right
 
@@ -374,7 +389,7 @@ vwire m1 $x_stage(5) [expr {$y_jog_high - 0.1}] [expr {$y_p_pad(5) + 0.08}] 0.13
 vwire m1 $x_stage(5) [expr {$y_n_pad(5) - 0.08}] [expr {$y_n_pad(5) + 0.3}] 0.13
 
 # ports in the schematic's order, then the inner nets that benches probe
-label_net vdda m2 [expr {($x_left_strap + $x_right_strap) / 2.0}] $y_vdda 1
+label_net vdda m1 $x_vdda [expr {($y_right_vdda + $y_tail_vdda) / 2.0}] 1
 label_net vssa m1 0 $y_vssa 2
 label_net inp m1 0 $y_inp 3
 label_net inn m1 0 $y_inn 4
