@@ -408,8 +408,18 @@ Mirrored columns shorted an output
 Narrow cross-coupled fingers cut the hysteresis
    Drawing XMX as two 1.5 um fingers instead of one 3 um finger cut the hysteresis from 182.6 to
    160.3 mV at ss_1v14_0c, because narrow fingers change the current ratio against the 1 um diode
-   loads. XMX is one 3 um finger, as in the schematic. The input pair is drawn in two fingers a
-   device for its A B B A pattern, and the schematic carries ng = 2 so that both agree.
+   loads. XMX is now three fingers of 4 um, the unit of the diode load's single finger, and the
+   schematic carries ng = 3. The input pair is drawn in two fingers a device for its A B B A
+   pattern, and the schematic carries ng = 2 so that both agree.
+
+Unequal wiring on a and b
+   In the first cut at the 4u latch fingers, a ran on the upper track, and extraction gave 16.6 fF
+   of wiring on a against 15.3 fF on b. The drains of a are the outer ones of the A B B A array, so
+   they sit beside the dummies and the well on t (1.97 fF to t against 0.72 fF for b), and every
+   stub from the latch to a crossed the track of b. The dummies' inner diffusions are now tied on
+   metal1 only, a takes the lower track so that the longer stubs fall to b, and the gate stubs of
+   XMO1 and XMO2 are moved 0.2 um away from c and o. The tracks were also spaced 1 um apart, which
+   cut their coupling from 5.8 to 3.9 fF. a and b now carry 13.9 and 14.0 fF.
 
 Coupling from a bias track into the summing node
    The vb1 track next to inp coupled 2.0 fF onto inp and 0.015 fF onto inn. A free track between
