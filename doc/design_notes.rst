@@ -180,6 +180,62 @@ Limit cycle after extraction
    nodes (15 to 22 fF each) and the comparator's tail (13 fF). The pair width was chosen on the
    extracted core.
 
+Limit cycle spread by mismatch
+   The first cut's limit cycle moved by 3.4% (sigma) over the 30 fixed-seed samples of the offset
+   bench at tt_1v20_27c on the extracted core, and at ss_1v14_0c two samples fell below 1.5 MHz
+   (1.4463 MHz at worst, ``signoff sim`` of the offset bench with 30 samples). The period is mostly
+   the hysteresis, and the hysteresis spread (8.61 mV sigma at ss_1v14_0c on the schematic, 5.3%)
+   came from the smallest devices of the comparator. A budget taken by switching the kit's
+   mismatch off group by group (the models' per-instance ``mm_ok``, the same 30 seeds, the
+   hysteresis bench at ss_1v14_0c) put nearly all of it in the latch (diode loads and cross pair)
+   and in the reference replica of the bias cell. The input pair, the tail, the second stage and
+   the inverters each gave less than 0.3 mV, because an offset of the pair moves both thresholds
+   together.
+
+   The attempts below are ``signoff sim`` runs of scratch copies of the comparator on the
+   schematic, with the bias cell, op-amp and DAC of commit 0af4044. The limit cycle is the 30 us
+   bench, and the sigma is that of 30 samples of the hysteresis bench at ss_1v14_0c.
+
+   ====================================================  ===============  =========  =================
+   comparator                                            hysteresis, mV   sigma, mV  limit cycle, MHz
+                                                         ss0 / ff85       ss0        ss0 / ff85
+   ====================================================  ===============  =========  =================
+   first cut                                             163.7 / 185.3    8.61       1.6457 / 3.327
+   every device twice as wide and twice as long          187.9 / 200.5    4.58       1.3189 / 2.605
+   as above with the pair 13u/2u                         138.1 / 140.1    not run    1.6592 / 3.3168
+   four times as wide at 1 um, four times the current    160.5 / 224.2    5.72       1.6771 / 2.8715
+   latch at 2 um, pair 7.5u/1.4u, capacitors 1.4 pF      171.5 / 229.2    4.05       1.5965 / 2.7019
+   ====================================================  ===============  =========  =================
+
+   Twice the length and width kept the current density but gave the latch four times the
+   capacitance at the same transconductance, so its regeneration added about 18 ns to each
+   transition at tt_1v20_27c, and a pair wide enough to win that back left the hysteresis below its
+   150 mV row. Four times the width at 1 um with four times the tail current kept the speed and
+   halved the threshold-voltage sigma, but its budget still gave the latch 4.35 mV and the bias
+   cell 3.2 mV, because a device's current mismatch goes as gm/I times its threshold mismatch. At
+   2 um the latch devices run at twice the overdrive with twice the area, which halves that product
+   again. Longer replica mirrors in the bias cell (16u/4u and 8u/4u) did not narrow the spread in
+   the same runs. The slower latch lowered the limit cycle by about 8%, and the integrating
+   capacitors went from 1.5 to 1.25 pF to re-centre it, which also keeps the hysteresis clear of
+   its 150 mV floor under mismatch. Each of the cross pair's fingers is the diode's 4u unit, so
+   narrow-width effects cancel in their ratio (a single 12u finger gave 195 mV at ss_1v14_0c
+   where four-micron units gave 129 mV).
+
+   The comparator that was drawn has a tail of 192u/1u at 18 uA, an input pair of 9.8u/1u, diode
+   loads of 4u/2u and a cross pair of four 4u/2u fingers (W ratio 4). On the schematic, with 30
+   samples of the offset bench, the limit cycle's sigma is 0.0292 MHz at tt_1v20_27c (1.4%,
+   against 0.0886 MHz or 4.0% for the first cut in the same kind of run), 0.0267 MHz at ss_1v14_0c
+   and 0.0199 MHz at ss_1v14_85c. The hysteresis spans 163.9 to 178.3 mV at ss_1v14_0c (sigma
+   3.42 mV) and 219.8 to 232.7 mV at ff_1v26_85c. Analog power at tt_1v20_27c rises from 69 to
+   87 uW on the schematic. EXTRACTED_FIGURES
+
+Comparator tail in triode with the first wider pair
+   With the latch at 2 um and four times the tail current, a pair of 7.8u/1.4u (W/L of 5.6) ran at
+   1.8 times the first cut's current density, and its larger Vsg left the tail 25.0 mV over its
+   vdsat at ss_bcs_1v14_85c at the -1 dBFS peaks (``signoff sim`` of comparator_tail on the
+   schematic). The pair is now 9.8u/1u, the first cut's density, and the cross pair's W ratio went
+   from 3 to 4 to give the hysteresis back. The tail keeps 90.7 mV there on the schematic.
+
 DAC
 ---
 
@@ -408,18 +464,30 @@ Mirrored columns shorted an output
 Narrow cross-coupled fingers cut the hysteresis
    Drawing XMX as two 1.5 um fingers instead of one 3 um finger cut the hysteresis from 182.6 to
    160.3 mV at ss_1v14_0c, because narrow fingers change the current ratio against the 1 um diode
-   loads. XMX is now three fingers of 4 um, the unit of the diode load's single finger, and the
-   schematic carries ng = 3. The input pair is drawn in two fingers a device for its A B B A
+   loads. XMX is now four fingers of 4 um, the unit of the diode load's single finger, and the
+   schematic carries ng = 4. The input pair is drawn in two fingers a device for its A B B A
    pattern, and the schematic carries ng = 2 so that both agree.
 
 Unequal wiring on a and b
    In the first cut at the 4u latch fingers, a ran on the upper track, and extraction gave 16.6 fF
    of wiring on a against 15.3 fF on b. The drains of a are the outer ones of the A B B A array, so
    they sit beside the dummies and the well on t (1.97 fF to t against 0.72 fF for b), and every
-   stub from the latch to a crossed the track of b. The dummies' inner diffusions are now tied on
+   stub from the latch to a crossed the track of b (figures of the drawing with a 7.8u/1.4u pair
+   and three cross fingers, before the pair became 9.8u/1u). The dummies' inner diffusions are now tied on
    metal1 only, a takes the lower track so that the longer stubs fall to b, and the gate stubs of
    XMO1 and XMO2 are moved 0.2 um away from c and o. The tracks were also spaced 1 um apart, which
-   cut their coupling from 5.8 to 3.9 fF. a and b now carry 13.9 and 14.0 fF.
+   cut their coupling from 5.8 to 3.9 fF. a and b then carried 13.9 and 14.0 fF.
+
+Pair drains against the diode drains
+   With the 9.8u/1u pair the outer drains of the A B B A array came 0.38 um from the diode loads'
+   drains below them, and their metal2 stubs broke the M2.b spacing. The pair now stands off far
+   enough that the two stubs are 0.55 um apart.
+
+Cross pair with an even finger count
+   The device generator names its even diffusions drains. With four fingers a device those are the
+   outer ones, so the cross pair is drawn with its vias on the odd diffusions and its sources on
+   the outer ones, which keeps a and b off the outer junctions. With the vias left on the even
+   diffusions, LVS found the cross pair's drains open.
 
 Coupling from a bias track into the summing node
    The vb1 track next to inp coupled 2.0 fF onto inp and 0.015 fF onto inn. A free track between

@@ -1,9 +1,9 @@
 # device sizes: total width (um), length (um), fingers
 array set size {
     XMT  {192  1    24}
-    XMI  {7.8  1.4  2}
+    XMI  {9.8  1    2}
     XMD  {4    2    1}
-    XMX  {12   2    3}
+    XMX  {16   2    4}
     XMO  {1    1    1}
     XMQ  {2    0.5  1}
     XMN3 {0.5  0.13 1}
@@ -12,11 +12,6 @@ array set size {
     XMP4 {2    0.13 1}
     XMN5 {1    0.13 1}
     XMP5 {2    0.13 1}
-}
-
-# the cross pair is wired as two mirror images, which needs an odd finger count
-if {[lindex $size(XMX) 2] % 2 == 0} {
-    error "XMX: [lindex $size(XMX) 2] fingers are not wired by this script"
 }
 
 # space between separate diffusions in a row
@@ -200,7 +195,10 @@ set y_jog_low [expr {$y_track_a - 0.1}]
 set y_jog_high [expr {$y_track_b + 0.05}]
 
 # input pair as A B B A, with a dummy at each end
-set x_pair [expr {$gap / 2.0 + [half_width XMI]}]
+# the pair's outer drains stand clear of the diode drains below them
+set x_diode [expr {$gap / 2.0 + [half_width XMD]}]
+set x_pair [expr {max($gap / 2.0 + [half_width XMI], $x_diode + [lindex $size(XMD) 2] * ([length XMD] + 0.38) / 2.0 \
+    + 0.55 - [lindex $size(XMI) 2] * ([length XMI] + 0.38) / 2.0)}]
 set x_dummy [expr {$x_pair + [half_width XMI] + $gap + [half_width XMI 1]}]
 set y_pair [expr {($pair_bottom + $pair_top) / 2.0}]
 device XMI_L XMI sg13_lv_pmos -$x_pair $y_pair
@@ -212,13 +210,12 @@ device XDUM_R XMI sg13_lv_pmos $x_dummy $y_pair nf 1 viadrn 0
 set t_well_right [expr {$x_dummy + [half_width XMI 1] + 0.31}]
 
 # diode loads inside, cross-coupled pair outside, mirrored about the centre line
-set x_diode [expr {$gap / 2.0 + [half_width XMD]}]
 set x_cross [expr {$x_diode + [half_width XMD] + $gap + [half_width XMX]}]
 set y_diode [expr {$n_bottom + [finger XMD] / 2.0}]
 set y_cross [expr {$n_bottom + [finger XMX] / 2.0}]
 device XMD1 XMD sg13_lv_nmos -$x_diode $y_diode botc 0 viasrc 0
 device XMD2 XMD sg13_lv_nmos $x_diode $y_diode botc 0 viadrn 0
-device XMX1 XMX sg13_lv_nmos -$x_cross $y_cross botc 0 viasrc 0 conn_gates 1
+device XMX1 XMX sg13_lv_nmos -$x_cross $y_cross botc 0 viadrn 0 conn_gates 1
 device XMX2 XMX sg13_lv_nmos $x_cross $y_cross botc 0 viadrn 0 conn_gates 1
 
 # second stage, each mirror drain under the drain of its load
@@ -311,7 +308,7 @@ foreach inst {XDUM_L XDUM_R} {
     rect m1 [expr {$x - $pad}] [expr {$y_pair_low_pad - 0.14}] [expr {$x + $pad}] [expr {$y_pair_low_pad + 0.08}]
 }
 
-# diode loads and cross-coupled pair, XMX2 wired as the mirror image of XMX1
+# diode loads and cross-coupled pair
 source_down XMD1 1 $y_vssa
 source_down XMD2 0 $y_vssa
 drain_up XMD1 0 $y_track_a
@@ -319,14 +316,16 @@ drain_up XMD2 1 $y_track_b
 gate_up XMD1 $y_track_a
 gate_up XMD2 $y_track_b
 set cross_fingers [lindex $size(XMX) 2]
+
+# sources on the outer diffusions, so a and b carry only the inner drains; the generator
+# names the even diffusions drains, so its vias go on the odd ones
 for {set k 0} {$k <= $cross_fingers} {incr k} {
-    set mirror [expr {$cross_fingers - $k}]
     if {$k % 2 == 0} {
-        drain_up XMX1 $k $y_track_a
-        drain_up XMX2 $mirror $y_track_b
-    } else {
         source_down XMX1 $k $y_vssa
-        source_down XMX2 $mirror $y_vssa
+        source_down XMX2 $k $y_vssa
+    } else {
+        drain_up XMX1 $k $y_track_a
+        drain_up XMX2 $k $y_track_b
     }
 }
 
