@@ -165,6 +165,10 @@ Hysteresis does not follow the replica current across process
    the limit cycle runs from 1.595 MHz (ss_1v14_0c) to 3.260 MHz (ff_1v26_85c) and 3.286 MHz at the
    crossing ff_bcs_1v14_85c, 6.3% and 6.1% of the limits inside the two ends of the range. The 8% that the
    review aimed at would need a spread of 1.99 or less after extraction.
+   The comparator resized against mismatch (see "Limit cycle spread by mismatch") tracks better:
+   its hysteresis rises by 1.32 times from ss_1v14_0c to ff_1v26_85c, against 1.13 for the first
+   cut, and the extracted limit cycle spans only 1.74 (1.6705 to 2.9042 MHz), 11.4% and 17.0%
+   inside the ends.
 
 Comparator tail in triode with ss devices and bcs resistors
    At ss_bcs_1v14_85c the replica current is at its highest while the pair's Vsg is at its
@@ -227,7 +231,27 @@ Limit cycle spread by mismatch
    against 0.0886 MHz or 4.0% for the first cut in the same kind of run), 0.0267 MHz at ss_1v14_0c
    and 0.0199 MHz at ss_1v14_85c. The hysteresis spans 163.9 to 178.3 mV at ss_1v14_0c (sigma
    3.42 mV) and 219.8 to 232.7 mV at ff_1v26_85c. Analog power at tt_1v20_27c rises from 69 to
-   87 uW on the schematic. EXTRACTED_FIGURES
+   87 uW on the schematic.
+
+   On the extracted core (``signoff sim`` of the offset bench with 30 samples, commit 7e8d363
+   and its layout), the limit cycle's sigma is 0.0247 MHz at tt_1v20_27c (1.2% of its 2.085 MHz
+   mean, against 3.4% for the first cut), and the samples span 1.6499 to 1.7378 MHz at
+   ss_1v14_0c, 1.6379 to 1.7058 MHz at ss_1v14_85c, 2.8575 to 2.96 MHz at ff_1v26_85c and 2.8782
+   to 2.9818 MHz at ff_bcs_1v14_85c. Without mismatch the extracted limit cycle runs from
+   1.6705 MHz (ss_1v14_85c) to 2.9042 MHz (ff_1v26_85c), 11.4% and 17.0% inside the range. The
+   extracted hysteresis spans 163.62 to 232.67 mV over the 30 samples at ss_1v14_0c and
+   ff_1v26_85c (``signoff run`` of the comparator's own configuration).
+
+Junction capacitance of the pair's well
+   The comparator pair's n-well sits on t (81.6 um2 with 37.5 um of edge in the drawn cell), and
+   neither the device models nor the extraction carry its junction to the substrate. Taken at
+   zero bias with the kit's well-to-substrate figures of its isolation box (0.07 fF/um2 and
+   0.47 fF/um), it is about 23 fF. The limit cycle at ss_1v14_0c on the extracted core read
+   1.6931 MHz without it, 1.6931 MHz with 23 fF from t to ground and 1.6930 MHz with 46 fF
+   (``signoff sim`` of scratch copies of the limit-cycle bench). t is the pair's common source,
+   which the limit cycle barely moves, so the well needs no room in the centring. The same copy
+   with 100 kOhm from t to ground read 1.8479 MHz, which shows that the added element reached t.
+
 
 Comparator tail in triode with the first wider pair
    With the latch at 2 um and four times the tail current, a pair of 7.8u/1.4u (W/L of 5.6) ran at
