@@ -110,6 +110,10 @@ CMFB tails short of headroom at ss_bcs_1v14_85c
    mismatch samples at tt_1v20_27c read a sigma of 0.930 mV against 0.912 mV before. The
    extraction numbers the devices anew, so the same seeds fall on other devices.
 
+   Those runs still had the first cut's comparator. With the resized comparator the CI run of
+   commit 769eb0f read 56.15 mV at ss_bcs_1v14_85c, the least of the eight corners and crossings.
+   Which part of the comparator's change took the 5.7 mV was not separated.
+
    No model carries the capacitance of the new wells to the substrate. The junction data of the
    kit's isolation-box well (0.07 fF/um2 and 0.47 fF/um at zero bias) give about 15 fF for a well
    of 7.0 by 5.4 um. With 15 fF from each tail node to vssa in a scratch copy of the stability
@@ -542,29 +546,36 @@ Operating points at the extreme corners
    sink keeps 54.9 mV there.
 
 Schematic and extracted, side by side
-   The limit cycle and both phase margins of the op-amp in the integrator, from ``signoff sim``
-   runs of the netlists of commit 97dcca6 (schematic: ``--schematic``; extracted: the drawn op-amp
-   and comparator from their layout, the bias cell and the DAC from their schematics), and the
-   extracted figures of the CI run of commit bd9e89c. Frequencies in MHz, margins in degrees;
-   a dash is a figure that was not run on the schematic.
+   The limit cycle and both phase margins of the op-amp in the integrator, with the resized
+   comparator and 1.25 pF integrating capacitors. The schematic figures are ``signoff sim`` runs
+   with ``--schematic`` of the netlists of commit 56afe6a, the extracted ones come from the CI run
+   of commit 769eb0f (the drawn op-amp and comparator from their layout, the bias cell and the DAC
+   from their schematics). Frequencies in MHz, margins in degrees; a dash is a figure that was not
+   run on the schematic.
 
    ==================  ==========  =========  ===========  ==========  ===========  ==========
    corner              LC sch.     LC extr.   PM diff sch  PM diff ex  PM CMFB sch  PM CMFB ex
    ==================  ==========  =========  ===========  ==========  ===========  ==========
-   ss_1v14_0c          1.6457      1.5951     \-           80.7        \-           75.18
-   ss_1v14_85c         1.7023      1.6625     \-           79.99       \-           73.69
-   tt_1v20_27c         2.1953      2.1402     \-           75.08       \-           71.42
-   ff_1v26_0c          3.024       2.951      71.62        69.45       71.97        68.31
-   ff_1v26_85c         3.327       3.2592     71.53        69.4        70.1         66.42
-   ss_bcs_1v14_85c     2.7538      2.6869     \-           72.46       \-           66.89
-   ff_wcs_1v26_0c      1.8898      1.8447     \-           75.43       \-           75.09
-   ff_bcs_1v14_85c     3.3568      3.286      \-           70.3        \-           66.11
+   ss_1v14_0c          1.7289      1.6931     \-           80.5        \-           74.82
+   ss_1v14_85c         1.6949      1.6705     \-           79.81       \-           73.22
+   tt_1v20_27c         2.1199      2.0886     \-           75.35       \-           70.88
+   ff_1v26_0c          2.773       2.7365     72.42        70.08       71.48        67.54
+   ff_1v26_85c         2.9355      2.9042     72.17        69.88       69.58        65.64
+   ss_bcs_1v14_85c     2.6522      2.6136     \-           72.31       \-           66.06
+   ff_wcs_1v26_0c      1.7657      1.7417     \-           76.37       \-           74.45
+   ff_bcs_1v14_85c     2.9574      2.9251     72.81        70.55       69.31        65.4
    ==================  ==========  =========  ===========  ==========  ===========  ==========
 
-   Both margins stay above the aim of 62 degrees at the fast corners on the schematic and after
-   extraction. The limit-cycle range keeps 6.3% above 1.5 MHz and 6.1% below
-   3.5 MHz after extraction, short of the 8% aim (see "Hysteresis does not follow the replica
-   current across process").
+   Extraction now lowers the limit cycle by 1.1 to 2.1%, against 2.0 to 3.1% with the first cut's
+   comparator, whose smaller latch nodes felt the wiring more. Both margins stay above the aim of
+   62 degrees at the fast corners on the schematic and after extraction. The limit-cycle range
+   keeps 11.4% above 1.5 MHz and 17.0% below 3.5 MHz after extraction, and the 30 mismatch samples
+   of each slow corner stay 9.2% or more above 1.5 MHz.
+
+   The first cut's figures (netlists of commit 97dcca6, CI run of commit bd9e89c) were 1.6457 and
+   1.5951 MHz at ss_1v14_0c and 3.327 and 3.2592 MHz at ff_1v26_85c (schematic and extracted), with
+   margins of 71.53 and 69.4 degrees (differential) and 70.1 and 66.42 degrees (CMFB) at
+   ff_1v26_85c.
 
 Simulation cost
 ---------------
@@ -577,7 +588,11 @@ Extracted core costs 60% more a time point
 
 Records shorter than they need
    The offset bench read the same offset from 10 us as from 20 us (within 0.3 uV on four mismatch
-   samples), so each sample runs 10 us. The DC steps read the same duty cycles with 9 us a level
+   samples), so each sample ran 10 us. It now also gives the limit cycle of each mismatch sample,
+   which settles within 2 us of the start: on six samples at ss_1v14_85c (schematic), whole periods
+   from 2 to 9 us read the same frequency as those from 4 to 30 us within 1e-5 MHz and the same duty
+   within 1e-6, so each sample runs 9 us and is scored from 2 us, which leaves ten whole periods at
+   1.5 MHz. The DC steps read the same duty cycles with 9 us a level
    as with 14.5 us (within 8e-6 at the levels compared at ss_1v14_0c), which still leaves three
    whole periods at -80% at the slowest corner.
 

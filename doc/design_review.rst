@@ -28,7 +28,8 @@ results, with the core (op-amp and comparator) extracted unless the line says sc
      - The decoder counts each tick-to-edge delay D and moves each code to the nominal instant by
        first-order interpolation between neighbouring codes, at one frame of latency.
      - model SNDR row, the tone bench, the SNDR sweep
-     - tone met, 64.6 dB at tt_1v20_27c. Model and sweep not built yet.
+     - tone met, 61.25 dB at tt_1v20_27c with 20 codes and the circuit's white noise floor (CI run
+       of commit 769eb0f). Model and sweep not built yet.
    * - 2
      - A constant-gm comparator tail over-corrects the temperature, so the limit cycle spreads from
        1.58 to 3.92 MHz over the corners.
@@ -36,7 +37,8 @@ results, with the core (op-amp and comparator) extracted unless the line says sc
      - The comparator tail is a replica of the feedback current, (VREFP - VREFN)/R in rhigh.
        Corners ss_1v14_85c and ff_1v26_0c were added.
      - limit_cycle and startup frequency at five corners
-     - met, 1.589 MHz at ss_1v14_0c to 3.276 MHz at ff_1v26_85c, both benches
+     - met, 1.6705 MHz at ss_1v14_85c to 2.9042 MHz at ff_1v26_85c for both benches, and 1.7417 to
+       2.9251 MHz at the crossings (CI run of commit 769eb0f)
    * - 3
      - The 1 kOhm source adds to the transistor input path only, so a model with one R reads +50%
        about 0.35% of full scale low at ff_1v26_85c.
@@ -58,7 +60,7 @@ results, with the core (op-amp and comparator) extracted unless the line says sc
      - moderate
      - Input devices of about 60 um2 (40u/1.5u in four fingers).
      - noise at five corners
-     - met, 25.7 uVrms worst at ss_1v14_85c (schematic .noise estimate)
+     - met, 25.65 uVrms worst at ss_1v14_85c, a .noise estimate (CI run of commit 769eb0f)
    * - 6
      - A channel run of 5 levels in 1.25 ms closes 8 windows, and one level's only window spans a
        step.
@@ -66,7 +68,7 @@ results, with the core (op-amp and comparator) extracted unless the line says sc
      - Two lead-in frames, steps at mid-frame, 1.4 ms, and only windows wholly inside a level are
        scored.
      - channel
-     - met at four corners, 0.042% of full scale worst. Not measured at ss_1v14_85c, where ngspice stopped with "timestep too small" (listed as pending)
+     - met at every corner, 0.0435% of full scale worst at tt_1v20_27c (CI run of commit 769eb0f)
    * - 7
      - A gate in series with each input resistor varies its Ron with the signal, and short DAC gates
        fail to pass 0.5 V at ss_1v14_0c.
@@ -74,7 +76,8 @@ results, with the core (op-amp and comparator) extracted unless the line says sc
      - No switch in the input path. DAC NMOS at L = 0.5 um, 7 um wide, about 750 Ohm at 0.5 V at
        ss_1v14_0c.
      - dc_steps, DC Ron sweep of the DAC
-     - met, 0.0091% of full scale worst at ff_1v26_0c. The Ron sweep was run once outside CI (748 Ohm at 0.5 V, ss_1v14_0c).
+     - met, 0.0079% of full scale worst at ss_1v14_85c; the DAC's Ron is a row of the crossing runs,
+       912.9 Ohm at ss_bcs_1v14_85c (CI run of commit 769eb0f)
    * - 8
      - A window opened by a time-out tick is not edge-aligned, so the first code after an
        over-range is 0.32% off with no flag.
@@ -90,34 +93,39 @@ results, with the core (op-amp and comparator) extracted unless the line says sc
      - A 1 GH inductor across each capacitor, returned around VCM, and the margin is read at the
        one falling crossing above 1 MHz. The bench fails when there is not exactly one.
      - stability
-     - met, 62.0 degrees differential and 57.7 degrees CMFB worst at ff_1v26_85c. The CMFB loop closes inside the op-amp, so its gain is read from the response to VCM instead of a Tian break (see the design notes)
+     - met, 69.88 degrees differential and 65.64 degrees CMFB worst at ff_1v26_85c (CI run of commit
+       769eb0f). The CMFB loop closes inside the op-amp, so its gain is read from the response to
+       VCM instead of a Tian break (design notes)
    * - 10
      - With a W ratio of 2 the comparator needs 220 mV of overdrive, and at ss_1v14_0c its tail
        keeps 0.12 V against the 0.15 V it needs.
      - moderate
-     - W ratio 3, and the input pair's bulk tied to its common source, which left 0.28 V across
-       the tail at ss_1v14_0c.
-     - comparator DC sweep in the crossing runs
-     - run once outside CI at ss_1v14_0c. The crossing runs are not done yet.
+     - W ratio 3 or more (4 since finding 26), and the input pair's bulk tied to its common
+       source. The first cut left 0.232 V across the tail at ss_1v14_0c.
+     - comparator_tail at every corner and crossing
+     - met, the comparator tail keeps 90.69 mV over vdsat at the -1 dBFS peaks at ss_bcs_1v14_85c
+       and 146.34 mV or more at the five corners (CI run of commit 769eb0f)
    * - 11
      - If the 256 MHz clock edges become analog breakpoints, the tone takes about 60 minutes.
      - moderate
      - The clock is a digital source and adds no analog time point. A 20 us slice was timed with and
        without the decoder.
      - the CPU record in the README, the CI wall time
-     - recorded in the README (the decoder adds 9% to a 20 us slice)
+     - recorded in the README (the decoder added 9% to a 20 us slice, measured at commit 10dc036 on
+       the schematic core); the CI run of commit 769eb0f took 2,846 s of wall time
    * - 12
      - A tone record of 16 frames scores about 14 codes, which spreads SINAD by about 1.9 dB.
      - moderate
      - 20 or more scored codes in 3 ms.
      - tone
-     - 20 codes scored, 64.6 dB
+     - met, 20 codes scored, 61.25 dB (CI run of commit 769eb0f)
    * - 13
      - The plan's own CPU table adds to about 80 CPU-minutes before layout and faults.
      - minor
      - Benches run side by side on 8 cores, and the wall time is recorded.
      - CI wall time
-     - recorded in the README (58 minutes)
+     - recorded in the README: 2,846 s (47 minutes) of wall time and 20,963 s of user CPU time (CI
+       run of commit 769eb0f)
    * - 14
      - Input steady at +98% of full scale, then zero just after a window closes, gives a corrected
        code of 8235, which wraps to 43 in 13 bits with OVER low.
@@ -134,7 +142,8 @@ results, with the core (op-amp and comparator) extracted unless the line says sc
        corner. Without its start-up branch the cell stays at zero current at ss_1v14_0c in this
        run, so the run does test the branch.
      - bias_ramp, a row of the project's own configuration
-     - met, 3.69 uA worst at ss_1v14_0c
+     - met, 3.686 uA worst at ss_1v14_0c (CI run of commit 769eb0f)
+
 
 The stretch SNDR row of 64 dB stays out of reach until the fine delay-line interpolator is built,
 and SNDR falls to about 50 dB at 3 kHz with the first-order correction. Both are stated in the plan
@@ -166,15 +175,19 @@ the decoder bench and the model, which are built after this table's run.
        gain, and a larger Miller capacitor. Both margins are above 62 degrees at the fast corners
        on the schematic.
      - stability at every corner, extracted; the shift is in the design notes
-     - met: 69.4 and 66.42 degrees at ff_1v26_85c, extracted, in the CI runs of commits bd9e89c, d6f5eb5 and 33d802f (71.53 and 70.1 on the schematic)
+     - met, 69.88 and 65.64 degrees at ff_1v26_85c, extracted (CI run of commit 769eb0f); 72.17 and
+       69.58 degrees on the schematic (design notes)
    * - 17
      - The limit cycle at ss_1v14_0c, 1.589 MHz on the schematic, falls to about 1.56 MHz with
        routing capacitance, close to the 1.5 MHz limit.
      - serious
-     - The range is centred on the extracted core (input pair 2.45u/1u). Narrowing it was tried
-       and moved it by 1 to 3% (design notes), so 8% inside both ends is not reached.
+     - The range is centred on the extracted core. The comparator resized against mismatch
+       (finding 26) also tracks the replica current better, which narrowed the range to a spread
+       of 1.74, and 1.25 pF integrating capacitors centre it (design notes).
      - limit_cycle and startup at every corner and crossing, extracted
-     - row met at every corner and crossing (1.5951 to 3.286 MHz, extracted, CI runs of commits bd9e89c, d6f5eb5 and 33d802f); the 8% aim is missed, 6.3% and 6.1%
+     - met, 1.6705 to 2.9042 MHz over the corners and 1.7417 to 2.9251 MHz at the crossings (CI run
+       of commit 769eb0f), 11.4% and 17.0% inside the ends, so the 8% aim is met; the 30 mismatch
+       samples of each slow corner stay 9.2% or more above 1.5 MHz
    * - 18
      - The DAC makes before it breaks at a rising edge of mod, and the channel run at
        ss_1v14_85c stops at 0.970168 ms with "timestep too small".
@@ -187,7 +200,10 @@ the decoder bench and the model, which are built after this table's run.
        Such stops remain rare events, so the long benches rerun a stopped run at once with other
        time points (2 ns and 5 ns maximum steps, Gear and trapezoidal) and print the count.
      - channel at ss_1v14_85c
-     - open: the channel ran through at every corner in the CI run of commit 33d802f with no rerun, with a figure at ss_1v14_85c (0.0269%) and ff_1v26_85c (0.0575%); stops still happen (one channel segment at ss_1v14_0c at 25.6 us in the run of d6f5eb5, and a tone segment at 843.996 us in the run of 4d6213e), and the runner's reruns work round them without removing their cause
+     - open: no run stopped in the CI run of commit 769eb0f, and none was rerun; stops were seen in
+       earlier runs (a channel segment at ss_1v14_0c at 25.6 us in the run of d6f5eb5, a tone
+       segment at 843.996 us in the run of 4d6213e), and the runner's reruns work round them without
+       removing their cause
    * - 19
      - 655 time points a simulated us at tt_1v20_27c, and 13,759 CPU s for the first cut's CI run
        before extraction.
@@ -197,14 +213,17 @@ the decoder bench and the model, which are built after this table's run.
        segments, side by side; the decoder's first window at the release of reset, 12 us into
        each run, instead of a frame later. The extracted core costs 60% more a time point.
      - CPU record in the README
-     - met for wall time, open for CPU time: 3,996 s (67 minutes) of wall time and 25,836 s of user CPU time in the CI run of commit 33d802f, against 75 minutes and 10,000 s; what holds the step and the levers that remain are in the README
+     - met for wall time, open for CPU time: 2,846 s (47 minutes) of wall time and 20,963 s of user
+       CPU time in the CI run of commit 769eb0f, against 75 minutes and 10,000 s; what holds the
+       step and the levers that remain are in the README
    * - 20
      - Corrected codes next to a step move by up to 4 codes, as large as the channel figures.
      - moderate
      - The channel scores each window's duty before the correction (high over total clocks,
        logged by the testbench monitor with the window's edges).
      - channel
-     - met: the channel scores the counted duty of windows at a constant level, and the row is met at every corner, 0.0575% at worst (CI run of commit 33d802f, with the circuit's white noise floor in the run; without it a clock-locked period read 0.3493% at tt_1v20_27c, design notes)
+     - met: the channel scores the counted duty of windows at a constant level, 0.0435% of full
+       scale worst at tt_1v20_27c (CI run of commit 769eb0f, with the circuit's white noise floor)
    * - 21
      - A rising edge in the same clock as a tick, while an older tick is still armed, leaves the
        new tick armed, so the next edge closes a one-period window and emits it without OVER.
@@ -218,14 +237,16 @@ the decoder bench and the model, which are built after this table's run.
      - minor
      - The residual is divided by its degrees of freedom (N - 3).
      - tone; a test of the fit on 4000 records with known noise
-     - met: tests/test_meas_dynamic.py passes; the tone read 61.8 dB with 20 codes (CI run of commit 33d802f, with the noise floor)
+     - met: the fit's tests pass in the same run; the tone read 61.25 dB with 20 codes (CI run of
+       commit 769eb0f)
    * - 23
      - The replica loop in cowrie_bias has no stability bench.
      - minor
      - The loop is a subcircuit of its own, broken at g by a Tian probe, with a row of 55 degrees
        at every corner.
      - bias_loop, a row of the project's own configuration, and the crossing runs
-     - met: 79.15 degrees or more at every corner (CI runs of commits d6f5eb5 and 33d802f), and 79.77 degrees or more at the crossings in signoff sim runs
+     - met: 79.15 degrees or more at every corner and 79.77 degrees or more at the crossings (CI run
+       of commit 769eb0f)
    * - 24
      - Saturation margins of 46 to 86 mV on the comparator tail, the op-amp's loads and the bias
        sink, and a design note that gave 0.28 V for 0.232 V.
@@ -233,7 +254,9 @@ the decoder bench and the model, which are built after this table's run.
      - The note is corrected. The comparator tail runs at a third of its density, the replica
        amplifier's loads are wider, and the CMFB sense pairs sit in wells on their common source.
      - headroom and comparator_tail at every corner and crossing
-     - met in signoff sim runs on the extracted core: every margin of headroom and comparator_tail is a row of 50 mV at every corner and crossing, the CMFB tails keep 61.9 mV at ss_bcs_1v14_85c, and every other margin 53.7 mV or more (design notes); comparator_tail 99.85 mV at ss_bcs_1v14_85c in the CI run of commit bd9e89c
+     - met: every margin of headroom and comparator_tail is a row of 50 mV at every corner and
+       crossing; the least are 53.73 mV (bias sink, ff_1v26_85c), 56.15 mV (CMFB tails,
+       ss_bcs_1v14_85c) and 61.82 mV (op-amp loads, ff_1v26_85c) (CI run of commit 769eb0f)
    * - 25
      - The pending reason for the SNDR row says that the 64 dB stretch also needs the fine
        delay-line interpolator, which no run shows.
@@ -241,4 +264,83 @@ the decoder bench and the model, which are built after this table's run.
      - The reason is to give only what stands (the model bench is not built), and the stretch
        figure is to be recorded once the model runs.
      - signoff/pending
-     - open: the pending row keeps its old reason until the model is built
+     - met: the pending row of the SNDR row gives only that the model bench is not built; the
+       stretch figure waits for the model
+
+
+Review of the drawn core
+------------------------
+
+The landing that drew and extracted the op-amp and the comparator was read as a design review: its
+netlists, layout scripts, configurations, benches, the noise source of the channel and tone runs,
+the planted faults, the pending list and the documents. Short single-thread runs of the offset
+bench's decks with the kit's mismatch models, and the 30 mismatch samples of a clean-clone CI run,
+supplied the numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 26
+     - The 30 fixed-seed samples of the offset bench spread the zero-input limit cycle by 3.4%
+       (sigma) at tt_1v20_27c, and at ss_1v14_0c two of them fall below 1.5 MHz (1.4463 and
+       1.4839 MHz). The hysteresis row is judged without mismatch.
+     - serious
+     - The latch and the tail of the comparator have four times the width and current, the latch
+       runs at 2 um in 4u unit fingers with a W ratio of 4, the pair is 9.8u/1u, and the
+       integrating capacitors are 1.25 pF to re-centre the range (design notes). Rows of the
+       project's own with 30 samples, every sample inside: the limit cycle at ss_1v14_0c,
+       ss_1v14_85c and ff_1v26_85c and at the crossing ff_bcs_1v14_85c, and the hysteresis at
+       ss_1v14_0c and ff_1v26_85c. The offset bench, which these samples run, goes through the
+       runner that reruns a stopped run.
+     - limit_cycle_mismatch in both configurations, comparator_hysteresis_mismatch
+     - met: the limit cycle's 30 samples span 1.6499 to 1.7378 MHz at ss_1v14_0c, 1.6379 to 1.7058
+       MHz at ss_1v14_85c, 2.8575 to 2.96 MHz at ff_1v26_85c and 2.8782 to 2.9818 MHz at
+       ff_bcs_1v14_85c, with a sigma of 0.0247 MHz (1.19%) at tt_1v20_27c against 3.4% before; the
+       hysteresis samples span 163.62 to 232.67 mV (CI run of commit 769eb0f)
+   * - 27
+     - The state column of this table gave figures of runs other than the one that it names.
+     - moderate
+     - The column is rewritten from the report of the CI run that the README's table names, and
+       the replica loop's margin is run at the crossings.
+     - reading this table against that run's report
+     - met: this column was written from the report of the CI run of commit 769eb0f
+   * - 28
+     - Headroom is not judged where it is tightest: the headroom bench runs at no crossing and has
+       no row, and the comparator tail at the -1 dBFS peaks is judged only at the crossings.
+     - moderate
+     - headroom and comparator_tail run at every corner and crossing, each margin with a row of
+       50 mV. The row failed at ss_bcs_1v14_85c, where the CMFB tails kept 24.8 mV, and the CMFB
+       sense pairs now sit in wells on their common source (design notes).
+     - the headroom and comparator_tail rows
+     - met at every corner and crossing, 53.73 mV least (CI run of commit 769eb0f)
+   * - 29
+     - The comparator pair's n-well is on t, and neither the models nor the extraction carry its
+       junction to the substrate.
+     - minor
+     - Estimated once outside CI: 23 fF and 46 fF from t to ground moved the extracted limit cycle
+       at ss_1v14_0c by less than 0.01% (design notes), so the centring keeps no room for it.
+     - design notes
+     - closed by the run in the design notes
+   * - 30
+     - The locked descriptions of the channel and tone rows did not say what their benches
+       measure.
+     - minor
+     - The project's copy of the lock is taken again from the shared lock.
+     - signoff's lock comparison
+     - met: signoff's lock check passes (CI run of commit 769eb0f)
+   * - 31
+     - No run shows the channel leaving over-range on transistors.
+     - moderate
+     - An over-range bench at every corner: +110% of full scale for 20 us, then +50%, with a row
+       of the project's own on the time until every period's duty is within 0.1% of its steady
+       value (at most 10 us), and the peak integrator output printed beside it.
+     - overrange_recovery
+     - met, 3.41 us worst at ss_1v14_0c, with the integrator's outputs at most 909.1 mV from VCM
+       (ff_1v26_0c) (CI run of commit 769eb0f)

@@ -35,85 +35,101 @@ VINN ---[R]----+ sum     |->| opamp, C  |----------->| comparator |------>| deco
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 33d802f on 2026-12-21,
+Every figure below comes from one `.ci/run` on a clean clone of commit 769eb0f on 2026-12-22,
 with an empty HOME. Every configuration ended SIGNOFF PASS except `cowrie.toml`, which ended
 SIGNOFF OPEN: every row that it failed stands in `signoff/pending`, and all of them wait for the
 model, the decoder's bench and its flow. No run stopped, so no run was rerun.
 
 The channel and tone runs carry the circuit's white input-referred noise, as silicon does and a
 transient run's devices do not: a seeded source of the lowest input-referred density that a
-.noise run of the same circuit at the same corner gives between 1 kHz and 10 MHz (108 to
-144.7 nV/sqrt(Hz) over the corners). Without it a noiseless run met a modulator period of
-142.001 clocks at one level, where the decoder's counts do not average over a window (design
-notes, "A channel level at a clock-locked period").
+.noise run of the same circuit at the same corner gives between 1 kHz and 10 MHz. Without it a
+noiseless run met a modulator period of 142.001 clocks at one level, where the decoder's counts do
+not average over a window (design notes, "A channel level at a clock-locked period").
 
 In every transistor row, the op-amp and the comparator are simulated from their extracted layout
 and the bias cell and the DAC from their schematics. signoff prints such a row as "met on the
 schematic", because it says "extracted" only when every cell in the bench is drawn; the source
 column below says which. Margin is the distance from the worst figure to the limit, in the row's
-unit. A worst value is the worst over the corners that the row names.
+unit. A worst value is the worst over the corners, or over the samples, that the row names.
 
 Rows of the specification (`signoff/cowrie.toml`, five corners):
 
 | row | limit | worst | at | margin | source |
 |---|---|---|---|---|---|
-| limit-cycle frequency | 1.5 to 3.5 MHz | 1.5951 and 3.2592 MHz | ss_1v14_0c and ff_1v26_85c | 0.095 and 0.241 MHz | extracted core |
-| duty-cycle INL over ±80% | at most 0.2% FS | 0.0086% | ff_1v26_85c | 0.191% | extracted core |
-| offset sigma, 30 samples | at most 3 mV (stretch 1.5) | 0.912 mV | tt_1v20_27c | 2.09 mV | extracted core |
-| input noise, 20 Hz to 4 kHz | at most 40 uVrms | 25.67 uVrms | ss_1v14_85c | 14.3 uVrms | extracted core, .noise estimate |
-| differential phase margin | at least 55 degrees | 69.4 | ff_1v26_85c | 14.4 | extracted core |
-| CMFB phase margin | at least 55 degrees | 66.42 | ff_1v26_85c | 11.4 | extracted core |
-| analog power | at most 120 uW | 69.27 uW | tt_1v20_27c | 50.7 uW | extracted core |
-| start-up oscillation | 1.5 to 3.5 MHz | 1.5951 and 3.2592 MHz | ss_1v14_0c and ff_1v26_85c | 0.095 and 0.241 MHz | extracted core |
+| limit-cycle frequency | 1.5 to 3.5 MHz | 1.6705 and 2.9042 MHz | ss_1v14_85c and ff_1v26_85c | 0.171 and 0.596 MHz | extracted core |
+| duty-cycle INL over ±80% | at most 0.2% FS | 0.0079% | ss_1v14_85c | 0.192% | extracted core |
+| offset sigma, 30 samples | at most 3 mV (stretch 1.5) | 0.934 mV | tt_1v20_27c | 2.07 mV | extracted core |
+| input noise, 20 Hz to 4 kHz | at most 40 uVrms | 25.65 uVrms | ss_1v14_85c | 14.4 uVrms | extracted core, .noise estimate |
+| differential phase margin | at least 55 degrees | 69.88 | ff_1v26_85c | 14.9 | extracted core |
+| CMFB phase margin | at least 55 degrees | 65.64 | ff_1v26_85c | 10.6 | extracted core |
+| analog power | at most 120 uW | 86.83 uW | tt_1v20_27c | 33.2 uW | extracted core |
+| start-up oscillation | 1.5 to 3.5 MHz | 1.6705 and 2.9042 MHz | ss_1v14_85c and ff_1v26_85c | 0.171 and 0.596 MHz | extracted core |
 | start-up bias | at least 0.5 uA | 3.686 uA | ss_1v14_0c | 3.19 uA | extracted core |
-| channel code INL | at most 0.2% FS | 0.0575% | ff_1v26_85c | 0.1425% | extracted core, with the noise floor |
-| tone SINAD, 1 kHz at -1 dBFS, 20 codes | at least 58 dB | 61.8 dB | tt_1v20_27c | 3.8 dB | extracted core, with the noise floor |
+| channel code INL | at most 0.2% FS | 0.0435% | tt_1v20_27c | 0.1565% | extracted core, with the noise floor |
+| tone SINAD, 1 kHz at -1 dBFS, 20 codes | at least 58 dB | 61.25 dB | tt_1v20_27c | 3.25 dB | extracted core, with the noise floor |
 | SNDR, model agreement, decoder bench and flow | | | | | not built yet (`signoff/pending`) |
 
-The channel row read 0.0263% at tt_1v20_27c, 0.0312% at ss_1v14_0c, 0.0269% at ss_1v14_85c,
-0.0378% at ff_1v26_0c and 0.0575% at ff_1v26_85c. Without the noise, in the CI run of commit
-d6f5eb5, it read 0.3493% at tt_1v20_27c, where +120 mV read 1.49 mV low at that clock-locked
-period, and 0.0108% to 0.0673% at the other corners. A steady input that lands on such a period
-can still read up to about 0.3% of full scale off in one window with the white floor alone, at
-0.07% of the levels for an ideal modulator (`tools/clock_lock.py`, a model count); fine time
-interpolation or dither of the period would remove that, and neither is built.
-
-The tone read 61.8 dB with Gear and a 2 ns maximum step in every segment: 0.154 mV rms of error at
-the input over 20 codes, about the 0.13 mV that the architecture's budget gives to clock
-quantisation and the alignment residual. Without the noise it read 66.29 dB (CI run of commit
-d6f5eb5) and 63.81 dB (commit 4d6213e, other time points), since a noiseless run meets fewer
-sampling phases.
+The channel row read 0.0435% at tt_1v20_27c, 0.0108% at ss_1v14_0c, 0.0185% at ss_1v14_85c,
+0.0062% at ff_1v26_0c and 0.0239% at ff_1v26_85c. A steady input that lands on a clock-locked
+modulator period can still read up to about 0.3% of full scale off in one window with the white
+floor alone, at 0.07% of the levels for an ideal modulator (`tools/clock_lock.py`, a model count
+at the first cut's limit cycle); fine time interpolation or dither of the period would remove
+that, and neither is built. The tone read 61.25 dB with Gear and a 2 ns maximum step in every
+segment.
 
 Rows of the project's own (`signoff/cowrie.toml`, `signoff/crossings.toml` at ss_bcs_1v14_85c,
-ff_wcs_1v26_0c and ff_bcs_1v14_85c, and the block configurations):
+ff_wcs_1v26_0c and ff_bcs_1v14_85c, and the block configurations). A mismatch row gives its least
+and greatest sample over its corners, each of 30 fixed-seed samples:
 
 | row | limit | worst | at | margin | source |
 |---|---|---|---|---|---|
+| limit cycle, 30 mismatch samples | 1.5 to 3.5 MHz | 1.6379 and 2.96 MHz | ss_1v14_85c (sample 1) and ff_1v26_85c | 0.138 and 0.54 MHz | extracted core |
+| limit cycle, 30 mismatch samples, crossing | 1.5 to 3.5 MHz | 2.8782 and 2.9818 MHz | ff_bcs_1v14_85c (samples) | 0.518 MHz | extracted core |
+| comparator hysteresis, 30 mismatch samples | 150 to 250 mV | 163.62 and 232.67 mV | ss_1v14_0c (sample 13) and ff_1v26_85c | 13.6 and 17.3 mV | extracted comparator |
+| comparator hysteresis, full width | 150 to 250 mV | 172.07 and 226.56 mV | ss_1v14_0c and ff_1v26_85c | 22.1 and 23.4 mV | extracted comparator |
+| over-range recovery, +110% for 20 us then +50% | at most 10 us | 3.41 us | ss_1v14_0c | 6.59 us | extracted core |
+| headroom, comparator tail at zero input | at least 50 mV | 91.1 mV | ss_bcs_1v14_85c | 41.1 mV | extracted core |
+| headroom, op-amp tail | at least 50 mV | 136.92 mV | ss_bcs_1v14_85c | 86.9 mV | extracted core |
+| headroom, CMFB tails | at least 50 mV | 56.15 mV | ss_bcs_1v14_85c | 6.2 mV | extracted core |
+| headroom, op-amp first-stage loads | at least 50 mV | 61.82 mV | ff_1v26_85c | 11.8 mV | extracted core |
+| headroom, bias sink | at least 50 mV | 53.73 mV | ff_1v26_85c | 3.7 mV | extracted core |
+| comparator tail at the -1 dBFS peaks | at least 50 mV | 90.69 mV | ss_bcs_1v14_85c | 40.7 mV | extracted core |
 | bias cell alone after a 10 ms ramp | at least 0.5 uA | 3.686 uA | ss_1v14_0c | 3.19 uA | schematic (bias cell) |
 | replica loop phase margin | at least 55 degrees | 79.15 | ss_1v14_85c | 24.2 | schematic (bias cell) |
-| limit cycle, crossings | 1.5 to 3.5 MHz | 1.8447 and 3.286 MHz | ff_wcs_1v26_0c and ff_bcs_1v14_85c | 0.345 and 0.214 MHz | extracted core |
-| duty-cycle INL, crossings | at most 0.2% FS | 0.0136% | ss_bcs_1v14_85c | 0.186% | extracted core |
-| differential phase margin, crossings | at least 55 degrees | 70.3 | ff_bcs_1v14_85c | 15.3 | extracted core |
-| CMFB phase margin, crossings | at least 55 degrees | 66.11 | ff_bcs_1v14_85c | 11.1 | extracted core |
-| comparator tail over vdsat at the -1 dBFS peaks | at least 50 mV | 99.85 mV | ss_bcs_1v14_85c | 49.8 mV | extracted core |
+| limit cycle, crossings | 1.5 to 3.5 MHz | 1.7417 and 2.9251 MHz | ff_wcs_1v26_0c and ff_bcs_1v14_85c | 0.242 and 0.575 MHz | extracted core |
+| duty-cycle INL, crossings | at most 0.2% FS | 0.0138% | ss_bcs_1v14_85c | 0.186% | extracted core |
+| differential phase margin, crossings | at least 55 degrees | 70.55 | ff_bcs_1v14_85c | 15.6 | extracted core |
+| CMFB phase margin, crossings | at least 55 degrees | 65.4 | ff_bcs_1v14_85c | 10.4 | extracted core |
+| replica loop phase margin, crossings | at least 55 degrees | 79.77 | ff_wcs_1v26_0c | 24.8 | schematic (bias cell) |
 | DAC switch path, DC, pins at 0.5 V | at most 1000 Ohm | 912.9 Ohm | ss_bcs_1v14_85c | 87 Ohm | schematic (DAC) |
-| op-amp unity-gain frequency in place | at least 25 MHz | 29.56 MHz | ss_1v14_85c | 4.56 MHz | extracted op-amp |
-| comparator hysteresis, full width | 150 to 250 mV | 164.5 and 193.6 mV | ss_1v14_0c and ss_1v14_85c | 14.5 and 56.4 mV | extracted comparator |
+| op-amp unity-gain frequency in place | at least 25 MHz | 27.81 MHz | ss_1v14_85c | 2.81 MHz | extracted op-amp |
+
+The headroom rows and the comparator tail at the -1 dBFS peaks hold at all five corners and three
+crossings; the table gives the least over all eight. The limit cycle's mismatch samples span
+1.6499 to 1.7378 MHz at ss_1v14_0c, 1.6379 to 1.7058 MHz at ss_1v14_85c and 2.8575 to 2.96 MHz at
+ff_1v26_85c. The offset bench's 30 samples at tt_1v20_27c spread the limit cycle by 0.0247 MHz
+(sigma, 1.19% of 2.0783 MHz), against 3.4% for the first cut's comparator. The hysteresis samples
+span 163.62 to 179.56 mV at ss_1v14_0c and 218.69 to 232.67 mV at ff_1v26_85c. After 20 us at
++110% of full scale the integrator's outputs reach 909.1 mV from VCM at worst (outn at
+ff_1v26_0c, 782.6 to 909.1 mV over the corners), and the recovery takes 1.531 us at ff_1v26_85c
+to 3.41 us at ss_1v14_0c.
 
 DRC and LVS are clean for both drawn blocks. The three planted faults were caught: two swapped
 gate fingers of the op-amp's input pair by LVS (16 PMOS in the layout against 14), the Miller
-capacitor without its nulling resistor by the differential phase margin (20.65 degrees at
-ff_1v26_85c), and the halved integrating capacitor by the limit-cycle row (5.24 MHz at
-ff_1v26_85c, 3 of 5 corners outside).
+capacitor without its nulling resistor by the differential phase margin (22.91 degrees at
+ff_1v26_85c, every corner outside), and the halved integrating capacitor by the limit-cycle row
+(4.528 MHz at ff_1v26_85c, 2 of 5 corners outside).
 
 Schematic and extracted figures of the limit cycle and both margins stand side by side in the
 design notes ("Schematic and extracted, side by side").
 
 ## Layout
 
-The op-amp (3530 um2) and the comparator (337 um2), as `make layout` draws
-them with Magic from the kit's device generators, pictured by `make pictures` (KLayout, from the
-same GDS). DRC and LVS are clean for both in the run above.
+The op-amp (3752.5 um2) and the comparator (887.2 um2), as `make layout` draws them with Magic
+from the kit's device generators, pictured by `make pictures` (KLayout, from the same GDS). DRC and
+LVS are clean for both in the run above. The comparator's tail (24 fingers of 8u/1u) runs across
+the top, the input pair and its dummies sit in their own well on t below it, and the latch is
+mirrored about the centre line under the a and b tracks.
 
 ![cowrie_opamp](doc/cowrie_opamp_layout.png)
 
@@ -128,8 +144,10 @@ same GDS). DRC and LVS are clean for both in the run above.
     make drc                      # signoff's DRC of each drawn block (also lvs and pex)
     make pictures                 # the layout pictures in doc/
 
-The targets `model`, `sndr-sweep` and `datasheet` stop with a message, because their parts are not
-built yet (see `signoff/pending`).
+Each target makes the Python environment that it needs (`build/venv`) on first use, so these
+commands work in a fresh clone with nothing but the tools below installed. The targets `model`,
+`sndr-sweep` and `datasheet` stop with a message, because their parts are not built yet (see
+`signoff/pending`).
 
 ## Tools
 
@@ -163,14 +181,20 @@ checks that the tools above are on the path and then calls `make test`.
 
 ## CPU time
 
-The CI run quoted above (commit 33d802f, a clean clone, eight cores) took 3,996 s of wall time
-(67 minutes) inside `.ci/run`, and 25,836 s of user and 357 s of system CPU time, as `times`
-reports them for everything that `.ci/run` waited for. That is within the 75 minutes of the budget
-and over its 10,000 CPU s. The CI run of commit d6f5eb5, without the noise source, took 3,597 s
-and 23,881 s of user CPU time; the noise source cost a channel segment at tt_1v20_27c 4% more CPU
-time (381 s against 365 s, run side by side on an otherwise idle machine). The run of commit
-4d6213e (tone at a 10 ns first step) took 5,583 s (93 minutes) and 28,360 s of user CPU time;
-about 25 minutes of that wall time went to rerunning a tone segment that had stopped at 844 us.
+The CI run quoted above (commit 769eb0f, a clean clone, eight cores) took 2,846 s of wall time
+(47 minutes) inside `.ci/run`, and 20,963 s of user and 300 s of system CPU time, as `times`
+reports them for everything that `.ci/run` waited for. That is within the 90 minutes of the
+budget. The run before the comparator was resized (commit 33d802f) took 3,996 s and 25,836 s of
+user CPU time with fewer rows; the new rows (the limit cycle's 120 mismatch samples of 9 us, the
+headroom, comparator tail and over-range runs, the hysteresis samples) were added in the same
+change as the comparator, and what each part of the difference costs was not measured.
+
+The decoder runs inside the transistor runs, so its cost was measured before the long benches
+were written (commit 10dc036, schematic core, while a CI run loaded all eight cores): a 20 us slice
+of the channel bench at tt_1v20_27c took 13.6 CPU s without the decoder and 14.8 CPU s with the
+decoder, its 256 MHz clock and the mod bridge, which is 678 and 739 CPU s a simulated ms. The
+decoder adds 9%, because the clock is an XSPICE digital source whose edges add no analog time
+points. This slice was not timed again with the extracted core.
 
 What holds the time step: the edges of mod. Each edge takes about 140 time points (the comparator's
 approach and regeneration, its output inverters and the DAC's two skewed drives, then the op-amp
