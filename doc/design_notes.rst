@@ -244,7 +244,9 @@ Limit cycle spread by mismatch
    to 2.9818 MHz at ff_bcs_1v14_85c. Without mismatch the extracted limit cycle runs from
    1.6705 MHz (ss_1v14_85c) to 2.9042 MHz (ff_1v26_85c), 11.4% and 17.0% inside the range. The
    extracted hysteresis spans 163.62 to 232.67 mV over the 30 samples at ss_1v14_0c and
-   ff_1v26_85c (``signoff run`` of the comparator's own configuration).
+   ff_1v26_85c (``signoff run`` of the comparator's own configuration). The hysteresis samples run
+   the plain deck of the comparator alone, not through the runner that reruns a stopped run; none
+   of its 60 samples and 5 corners stopped in the CI run of commit 769eb0f.
 
 Junction capacitance of the pair's well
    The comparator pair's n-well sits on t (81.6 um2 with 37.5 um of edge in the drawn cell), and
