@@ -1,7 +1,7 @@
 CORNER ?= tt_1v20_27c
 SEED ?= 7
 CONFIG := signoff/cowrie.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
 
 # python environment
 VENV := build/venv

@@ -499,7 +499,8 @@ Narrow cross-coupled fingers cut the hysteresis
    pattern, and the schematic carries ng = 2 so that both agree.
 
 Unequal wiring on a and b
-   In the first cut at the 4u latch fingers, a ran on the upper track, and extraction gave 16.6 fF
+   In the first cut at the 4u latch fingers, a ran on the upper track, and signoff's extraction of
+   that drawing gave 16.6 fF
    of wiring on a against 15.3 fF on b. The drains of a are the outer ones of the A B B A array, so
    they sit beside the dummies and the well on t (1.97 fF to t against 0.72 fF for b), and every
    stub from the latch to a crossed the track of b (figures of the drawing with a 7.8u/1.4u pair

@@ -174,7 +174,7 @@ checks that the tools above are on the path and then calls `make test`.
 | `rtl/cowrie_decoder.sv` | the decoder |
 | `benches/` | ngspice decks, their scripts, the decoder's testbench monitor, the runner of segments and reruns, and the thermal noise source of the channel and tone runs (`thermal.py`) |
 | `cowrie_meas/` | duty cycle, frequency, INL, offset, sine fit, SNDR, loop margin and readers for ngspice and decoder output |
-| `signoff/` | the locked limits, the configurations and the pending list |
+| `signoff/` | the locked limits, the configurations, the headroom rows that `cowrie.toml` and `crossings.toml` both include (`headroom.rows.toml`), and the pending list |
 | `tests/` | pytest tests of `cowrie_meas` and the runner; `tests/faults/` holds the planted faults |
 | `tools/` | `clock_lock.py`: how often a steady input meets a clock-locked period, for an ideal modulator with and without the white noise floor |
 | `doc/` | design notes, the design review and the layout pictures |
