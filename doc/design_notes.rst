@@ -500,8 +500,7 @@ Narrow cross-coupled fingers cut the hysteresis
 
 Unequal wiring on a and b
    In the first cut at the 4u latch fingers, a ran on the upper track, and signoff's extraction of
-   that drawing gave 16.6 fF
-   of wiring on a against 15.3 fF on b. The drains of a are the outer ones of the A B B A array, so
+   that drawing gave 16.6 fF of wiring on a against 15.3 fF on b. The drains of a are the outer ones of the A B B A array, so
    they sit beside the dummies and the well on t (1.97 fF to t against 0.72 fF for b), and every
    stub from the latch to a crossed the track of b (figures of the drawing with a 7.8u/1.4u pair
    and three cross fingers, before the pair became 9.8u/1u). The dummies' inner diffusions are now tied on
