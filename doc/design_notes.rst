@@ -500,13 +500,15 @@ Narrow cross-coupled fingers cut the hysteresis
 
 Unequal wiring on a and b
    In the first cut at the 4u latch fingers, a ran on the upper track, and signoff's extraction of
-   that drawing gave 16.6 fF of wiring on a against 15.3 fF on b. The drains of a are the outer ones of the A B B A array, so
-   they sit beside the dummies and the well on t (1.97 fF to t against 0.72 fF for b), and every
-   stub from the latch to a crossed the track of b (figures of the drawing with a 7.8u/1.4u pair
-   and three cross fingers, before the pair became 9.8u/1u). The dummies' inner diffusions are now tied on
-   metal1 only, a takes the lower track so that the longer stubs fall to b, and the gate stubs of
-   XMO1 and XMO2 are moved 0.2 um away from c and o. The tracks were also spaced 1 um apart, which
-   cut their coupling from 5.8 to 3.9 fF. a and b then carried 13.9 and 14.0 fF.
+   that drawing gave 16.6 fF of wiring on a against 15.3 fF on b. The drains of a are the outer
+   ones of the A B B A array, so they sit beside the dummies and the well on t (1.97 fF to t
+   against 0.72 fF for b), and every stub from the latch to a crossed the track of b (figures of
+   the drawing with a 7.8u/1.4u pair and three cross fingers, before the pair became 9.8u/1u). The
+   dummies' inner diffusions are now tied on metal1 only, a takes the lower track so that the
+   longer stubs fall to b, and the gate stubs of XMO1 and XMO2 are moved 0.2 um away from c and o.
+   The tracks were also spaced 1 um apart, which cut their coupling from 5.8 to 3.9 fF. a and b
+   then carried 13.9 and 14.0 fF. With the 9.8u/1u pair and four cross fingers, the extraction in
+   the CI run of commit 769eb0f gives 16.76 fF on a and 16.35 fF on b, with 4.82 fF between them.
 
 Pair drains against the diode drains
    With the 9.8u/1u pair the outer drains of the A B B A array came 0.38 um from the diode loads'
