@@ -188,6 +188,9 @@ budget. The run before the comparator was resized (commit 33d802f) took 3,996 s 
 user CPU time with fewer rows; the new rows (the limit cycle's 120 mismatch samples of 9 us, the
 headroom, comparator tail and over-range runs, the hysteresis samples) were added in the same
 change as the comparator, and what each part of the difference costs was not measured.
+A second run on a clean clone of commit 91371e1, whose configurations take the headroom rows
+from one shared file, read every figure the same and took 2,773 s of wall time and 19,938 s of
+user and 284 s of system CPU time.
 
 The decoder runs inside the transistor runs, so its cost was measured before the long benches
 were written (commit 10dc036, schematic core, while a CI run loaded all eight cores): a 20 us slice
