@@ -97,11 +97,22 @@ drc lvs pex: layout $(VENV_STAMP)
 	    signoff run signoff/$$cell.toml --only $@ || exit 1; \
 	done
 
-model:
-	@echo "make model: the real-number model is not built yet (pending: cowrie:spec:sndr and the model_agreement rows)"; exit 1
+# the block runs, the fit and the model at one corner, as the model bench runs them in CI
+MODEL_RUN = build/model/$(CORNER)/spec/model/$(CORNER)
 
-sndr-sweep:
-	@echo "make sndr-sweep: needs the model, which is not built yet (pending: cowrie:spec:sndr)"; exit 1
+model: build layout $(VENV_STAMP)
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/model/$(CORNER)
+	test -s $(MODEL_RUN)/model.params
+	@echo "fitted parameters: $(MODEL_RUN)/model.params"
+
+# ss_1v14_0c gave the lowest SNDR of the five corners in the model bench (signoff sim of every corner, design notes)
+SWEEP_CORNERS := tt_1v20_27c ss_1v14_0c
+JOBS ?= 4
+
+sndr-sweep: $(VENV_STAMP)
+	for corner in $(SWEEP_CORNERS); do $(MAKE) model CORNER=$$corner || exit 1; done
+	JOBS=$(JOBS) $(PYTHON) model/sweep.py doc/sndr_sweep.csv \
+	    $(foreach corner,$(SWEEP_CORNERS),$(corner)=build/model/$(corner)/spec/model/$(corner)/model.params)
 
 datasheet:
 	@echo "make datasheet: not built yet (pending: datasheet)"; exit 1

@@ -1,0 +1,220 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches.segments import TROUBLE, SegmentError, compose, run
+from cowrie_meas.dynamic import sndr_db
+from cowrie_meas.edges import crossings, duty_frequency
+from cowrie_meas.wrdata import read_wrdata
+
+BAND = (20.0, 4000.0)
+TONE_HZ = 1000.0
+TONE_FS = 10 ** (-1 / 20)
+SAMPLE_RATE = 8000.0
+SCORED_CODES = 256
+LEAD_CODES = 8
+MODEL_SEED = 7
+LEVELS = {"minus50": -0.5, "zero": 0.0, "plus50": 0.5}
+SETTLE = 6e-6
+MODEL_DC_STOP = 60e-6
+MODEL_DC_SETTLE = 20e-6
+MODEL_SOURCES = ["model/cowrie_model.sv", "model/cowrie_model_bench.sv", "rtl/cowrie_decoder.sv"]
+FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", re.M)
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def figures(text, names, where):
+    """The named "name = number" lines of a log; each must be there exactly once."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name in names:
+            if name in found:
+                raise FitError(f"{where}: {name} printed twice")
+            found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FitError(f"{where}: no {', '.join(missing)}")
+    return found
+
+
+def block_run(folder, deck, names, replacements=None, transient=False):
+    """One block deck at this corner; transients go through the runner that reruns a stopped run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = compose(deck, replacements, transient=transient)
+    if transient:
+        run([(folder, text)])
+        log = folder / "segment.log"
+    else:
+        (folder / "deck.sp").write_text(text)
+        log = folder / "deck.log"
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        if result.returncode != 0 or any(word in log.read_text() for word in TROUBLE):
+            raise FitError(f"{deck} failed; see {log}")
+    return figures(log.read_text(), names, deck)
+
+
+def fit(folder):
+    """The model's parameters from the block runs at this corner."""
+    network = block_run(
+        folder / "network",
+        "benches/model_network.sp",
+        ["ri_ohm", "rf_low_ohm", "rf_high_ohm", "vref_v", "capacitance_f"],
+    )
+    amplifier = block_run(folder / "gbw", "benches/opamp_gbw.sp", ["gbw_mhz", "a0_db"])
+    offset = block_run(folder / "offset", "benches/model_offset.sp", ["summing_offset_v"])
+    noise = block_run(folder / "noise", "benches/noise.sp", ["vn_uvrms"])
+    comparator = block_run(
+        folder / "hysteresis",
+        "benches/comparator_hysteresis.sp",
+        ["hysteresis_mv", "hysteresis_centre_mv"],
+        transient=True,
+    )
+
+    rf = 0.5 * (network["rf_low_ohm"] + network["rf_high_ohm"])
+    hysteresis = comparator["hysteresis_mv"] * 1e-3
+    centre = comparator["hysteresis_centre_mv"] * 1e-3
+
+    # the comparator's switching points at the integrator's own slope at zero input
+    slope = network["vref_v"] / (rf * network["capacitance_f"])
+    switching = block_run(
+        folder / "delay",
+        "benches/model_delay.sp",
+        ["switch_up_v", "switch_down_v", "dac_delay_rise_s", "dac_delay_fall_s"],
+        {".param slope=1.2e6": f".param slope={slope:.6g}"},
+        transient=True,
+    )
+    comparator_delay = 0.5 * (
+        (switching["switch_up_v"] - (centre + hysteresis / 2)) / slope
+        + ((centre - hysteresis / 2) - switching["switch_down_v"]) / slope
+    )
+    dac_delay = 0.5 * (switching["dac_delay_rise_s"] + switching["dac_delay_fall_s"])
+    if comparator_delay <= 0 or dac_delay <= 0:
+        raise FitError(f"delays of {comparator_delay:.3g} s and {dac_delay:.3g} s from the delay run")
+
+    # the op-amp's offset appears across the input and the feedback resistors alike
+    parameters = {
+        "ri_ohm": network["ri_ohm"],
+        "rf_low_ohm": network["rf_low_ohm"],
+        "rf_high_ohm": network["rf_high_ohm"],
+        "vref_v": network["vref_v"],
+        "capacitance_f": network["capacitance_f"],
+        "a0": 10 ** (amplifier["a0_db"] / 20),
+        "gbw_hz": amplifier["gbw_mhz"] * 1e6,
+        "hysteresis_v": hysteresis,
+        "threshold_centre_v": centre,
+        "delay_s": comparator_delay + dac_delay,
+        "offset_v": offset["summing_offset_v"] * (1 + network["ri_ohm"] / rf),
+        "noise_density_v": noise["vn_uvrms"] * 1e-6 / np.sqrt(BAND[1] - BAND[0]),
+    }
+    return parameters, comparator_delay, dac_delay
+
+
+def write_parameters(path, parameters):
+    path.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+
+
+def transistor_duties(folder):
+    """Duty cycle and frequency of the whole modulator at each level, extracted core where drawn."""
+    decks = [
+        (folder / f"transistor_{name}", compose("benches/model_duty.sp", {".param level=0\n": f".param level={level}\n"}))
+        for name, level in LEVELS.items()
+    ]
+    reruns = run(decks)
+    results = {}
+    for name, (segment, _) in zip(LEVELS, decks):
+        time, (mod,) = read_wrdata(segment / "model_duty.txt")
+        rising, falling = crossings(time, mod, float(os.environ["SIGNOFF_VDD"]) / 2)
+        results[name] = duty_frequency(rising, falling, start=SETTLE, min_periods=8)
+    return results, reruns
+
+
+def model_edges(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] < 10:
+        raise FitError(f"{path}: {data.shape[0]} edges")
+    time = data[:, 0] * 1e-9
+    level = data[:, 1]
+    return time[level == 1], time[level == 0]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    parameters, comparator_delay, dac_delay = fit(folder)
+    write_parameters(folder / "model.params", parameters)
+    quiet = dict(parameters, noise_density_v=0.0)
+    write_parameters(folder / "model_noiseless.params", quiet)
+
+    # the model's runs side by side with the transistors'
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model.vvp"), *MODEL_SOURCES], check=True)
+    stop = (LEAD_CODES + SCORED_CODES + 3) / SAMPLE_RATE
+    jobs = {}
+    for name, level in LEVELS.items():
+        (folder / f"dc_{name}.stim").write_text(f"level 0 {level}\n")
+        jobs[name] = (f"model_noiseless.params", f"dc_{name}.stim", MODEL_DC_STOP)
+    (folder / "tone.stim").write_text(f"level 0 0\ntone {TONE_FS:.9f} {TONE_HZ} 0\n")
+    jobs["tone"] = ("model.params", "tone.stim", stop)
+    processes = {
+        name: subprocess.Popen(
+            [
+                "vvp", "-n", "model.vvp", f"+params={params}", f"+stimulus={stimulus}", f"+stop_s={length:g}",
+                f"+seed={MODEL_SEED}", f"+codes=codes_{name}.txt", f"+edges=edges_{name}.txt",
+            ],
+            cwd=folder, stdout=open(folder / f"model_{name}.log", "w"), stderr=subprocess.STDOUT,
+        )
+        for name, (params, stimulus, length) in jobs.items()
+    }
+    transistors, reruns = transistor_duties(folder)
+    for name, process in processes.items():
+        if process.wait() != 0 or "FATAL" in (folder / f"model_{name}.log").read_text():
+            raise FitError(f"the model's {name} run failed; see model_{name}.log")
+
+    # duty against the transistors
+    print(f"reruns = {reruns}")
+    for name in LEVELS:
+        rising, falling = model_edges(folder / f"edges_{name}.txt")
+        duty, frequency = duty_frequency(rising, falling, start=MODEL_DC_SETTLE, min_periods=20)
+        transistor_duty, transistor_frequency = transistors[name]
+        print(f"model_duty_{name} = {duty:.6f}")
+        print(f"transistor_duty_{name} = {transistor_duty:.6f}")
+        print(f"duty_error_{name}_pct = {abs(duty - transistor_duty) * 200:.4f}")
+        if name == "zero":
+            print(f"model_freq_mhz = {frequency / 1e6:.4f}")
+            print(f"transistor_freq_mhz = {transistor_frequency / 1e6:.4f}")
+
+    # tone through the decoder
+    codes = np.loadtxt(folder / "codes_tone.txt", ndmin=2)
+    if codes.shape[0] < LEAD_CODES + SCORED_CODES:
+        raise FitError(f"{codes.shape[0]} codes from the tone run, need {LEAD_CODES + SCORED_CODES}")
+    scored = codes[LEAD_CODES : LEAD_CODES + SCORED_CODES]
+    if np.any(scored[:, 2] != 0):
+        raise FitError("OVER asserted in a scored code of the tone run")
+    print(f"spectrum: {SCORED_CODES} codes, Blackman-Harris window, signal bins +-5 around 1 kHz, "
+          f"noise and distortion from {BAND[0]:g} Hz to {BAND[1]:g} Hz")
+    print(f"sndr_db = {sndr_db(scored[:, 1], SAMPLE_RATE, TONE_HZ, band=BAND):.2f}")
+
+    # the fit, in the units of the datasheet
+    print(f"fit_ri_kohm = {parameters['ri_ohm'] / 1e3:.3f}")
+    print(f"fit_rf_low_kohm = {parameters['rf_low_ohm'] / 1e3:.3f}")
+    print(f"fit_rf_high_kohm = {parameters['rf_high_ohm'] / 1e3:.3f}")
+    print(f"fit_capacitance_pf = {parameters['capacitance_f'] * 1e12:.4f}")
+    print(f"fit_a0_db = {20 * np.log10(parameters['a0']):.2f}")
+    print(f"fit_gbw_mhz = {parameters['gbw_hz'] / 1e6:.2f}")
+    print(f"fit_hysteresis_mv = {parameters['hysteresis_v'] * 1e3:.2f}")
+    print(f"fit_comparator_delay_ns = {comparator_delay * 1e9:.3f}")
+    print(f"fit_dac_delay_ns = {dac_delay * 1e9:.3f}")
+    print(f"fit_offset_uv = {parameters['offset_v'] * 1e6:.4f}")
+    print(f"fit_noise_nv = {parameters['noise_density_v'] * 1e9:.2f}")
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FitError, SegmentError, OSError, ValueError, subprocess.CalledProcessError) as error:
+        sys.exit(f"model: {error}")
