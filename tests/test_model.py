@@ -1,0 +1,100 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.model import FitError, figures
+from cowrie_meas.edges import duty_frequency
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "model/cowrie_model.sv", ROOT / "model/cowrie_model_bench.sv", ROOT / "rtl/cowrie_decoder.sv"]
+
+# an integrator of 200 kOhm and 1 pF with a gain high enough that its leak is negligible
+IDEAL = {
+    "ri_ohm": 200e3,
+    "rf_low_ohm": 200e3,
+    "rf_high_ohm": 200e3,
+    "vref_v": 0.3,
+    "capacitance_f": 1e-12,
+    "a0": 1e9,
+    "gbw_hz": 1e15,
+    "hysteresis_v": 0.2,
+    "threshold_centre_v": 0.0,
+    "delay_s": 20e-9,
+    "offset_v": 0.0,
+    "noise_density_v": 0.0,
+}
+
+
+@pytest.fixture(scope="module")
+def executable(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model") / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(path), *map(str, SOURCES)], check=True)
+    return path
+
+
+def simulate(executable, folder, parameters, stimulus, stop=40e-6):
+    (folder / "model.params").write_text("".join(f"{name} {value:g}\n" for name, value in parameters.items()))
+    (folder / "model.stim").write_text(stimulus)
+    result = subprocess.run(
+        ["vvp", "-n", str(executable), "+params=model.params", "+stimulus=model.stim", f"+stop_s={stop:g}"],
+        cwd=folder, capture_output=True, text=True,
+    )
+    edges = np.loadtxt(folder / "model_edges.txt", ndmin=2) if result.returncode == 0 else None
+    return result, edges
+
+
+def duty_and_frequency(edges):
+    time, level = edges[:, 0] * 1e-9, edges[:, 1]
+    return duty_frequency(time[level == 1], time[level == 0], start=5e-6, min_periods=10)
+
+
+def test_zero_input_period(executable, tmp_path):
+    # each half period is h / S to cross the hysteresis plus two loop delays, S = vref / (rf C)
+    _, edges = simulate(executable, tmp_path, IDEAL, "level 0 0\n")
+    duty, frequency = duty_and_frequency(edges)
+    slope = 0.3 / (200e3 * 1e-12)
+    period = 2 * 0.2 / slope + 4 * 20e-9 + 4 / (2 * np.pi * 1e15)
+    assert duty == pytest.approx(0.5, abs=1e-6)
+    assert frequency == pytest.approx(1 / period, rel=1e-5)
+
+
+@pytest.mark.parametrize("level", [0.5, -0.3])
+def test_duty_follows_input(executable, tmp_path, level):
+    _, edges = simulate(executable, tmp_path, IDEAL, f"level 0 {level}\n")
+    duty, _ = duty_and_frequency(edges)
+    assert duty == pytest.approx((1 + level) / 2, abs=1e-5)
+
+
+def test_input_path_sets_full_scale(executable, tmp_path):
+    # a 1% longer input path shrinks the input current and so the duty's swing by 1%
+    _, edges = simulate(executable, tmp_path, dict(IDEAL, ri_ohm=202e3), "level 0 0.5\n")
+    duty, _ = duty_and_frequency(edges)
+    assert duty == pytest.approx(0.5 + 0.25 / 1.01, abs=1e-5)
+
+
+def test_missing_parameter_fails(executable, tmp_path):
+    parameters = dict(IDEAL)
+    del parameters["capacitance_f"]
+    result, _ = simulate(executable, tmp_path, parameters, "level 0 0\n")
+    assert result.returncode != 0 or "FATAL" in result.stdout
+
+
+def test_unknown_stimulus_fails(executable, tmp_path):
+    result, _ = simulate(executable, tmp_path, IDEAL, "ramp 0 1\n")
+    assert result.returncode != 0 or "FATAL" in result.stdout
+
+
+def test_figures_reads_each_name_once():
+    text = "ri_ohm = 2.01e+05\nnoise line\ncapacitance_f = 1.24877E-12\n"
+    assert figures(text, ["ri_ohm", "capacitance_f"], "deck") == {"ri_ohm": 201000.0, "capacitance_f": 1.24877e-12}
+
+
+def test_figures_missing_or_twice_fails():
+    with pytest.raises(FitError):
+        figures("ri_ohm = 1\n", ["ri_ohm", "capacitance_f"], "deck")
+    with pytest.raises(FitError):
+        figures("ri_ohm = 1\nri_ohm = 2\n", ["ri_ohm"], "deck")
+    with pytest.raises(FitError):
+        figures("ri_ohm = $&ri\n", ["ri_ohm"], "deck")
