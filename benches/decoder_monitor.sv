@@ -34,9 +34,20 @@ module cowrie_decoder_monitor (
         opened    = 0.0;
     end
 
+    // An edge in the same clock as a tick takes that tick, and if an older tick was still
+    // armed the same clock also gives a time-out.
     always @(posedge clk) begin
+        if (decoder.timeout) begin
+            open_tick_queue.push_back($realtime);
+            close_tick_queue.push_back($realtime);
+            opened_queue.push_back($realtime);
+            closed_queue.push_back($realtime);
+            high_queue.push_back(0);
+            total_queue.push_back(0);
+        end
+
         if (decoder.boundary) begin
-            boundary_tick = decoder.armed ? last_tick : $realtime;
+            boundary_tick = decoder.tick ? $realtime : last_tick;
             if (decoder.closing) begin
                 open_tick_queue.push_back(open_tick);
                 close_tick_queue.push_back(boundary_tick);
@@ -52,13 +63,6 @@ module cowrie_decoder_monitor (
             end
             open_tick = boundary_tick;
             opened    = $realtime;
-        end else if (decoder.timeout) begin
-            open_tick_queue.push_back($realtime);
-            close_tick_queue.push_back($realtime);
-            opened_queue.push_back($realtime);
-            closed_queue.push_back($realtime);
-            high_queue.push_back(0);
-            total_queue.push_back(0);
         end
 
         if (decoder.tick) last_tick = $realtime;

@@ -63,28 +63,38 @@ module cowrie_decoder (
         else           frame_count <= frame_count + 15'd1;
 
     // window boundaries
-    // A tick arms the boundary and the next rising edge takes it. An edge in the
-    // same clock as the tick takes that tick with a delay of zero, unless an older
-    // tick is still armed, in which case the edge closes the older one.
-    logic armed, window_open;
+    // A tick arms the boundary, and the next rising edge takes it, closing the open
+    // window and opening the next. An edge in the same clock as a tick takes that tick
+    // with a delay of zero. A tick that finds an older tick still armed is a time-out,
+    // even with an edge in the same clock, and the open window is dropped. The window
+    // opened by the first edge after a time-out, in a later clock, is partial and
+    // closes with OVER.
+    logic armed, window_open, window_partial, stalled;
     logic boundary, closing, timeout;
     logic [16:0] count_total, count_high, count_delay;
 
+    assign timeout  = tick & armed;
     assign boundary = rise & (armed | tick);
-    assign closing  = boundary & window_open;
-    assign timeout  = tick & armed & ~rise;
+    assign closing  = boundary & window_open & ~timeout;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            armed       <= 1'b0;
-            window_open <= 1'b0;
-            count_delay <= '0;
+            armed          <= 1'b0;
+            window_open    <= 1'b0;
+            window_partial <= 1'b0;
+            stalled        <= 1'b0;
+            count_delay    <= '0;
         end else begin
-            if (tick)      armed <= armed | ~rise;
+            if (tick)      armed <= ~rise;
             else if (rise) armed <= 1'b0;
 
             if (boundary)     window_open <= 1'b1;
             else if (timeout) window_open <= 1'b0;
+
+            if (boundary)     stalled <= 1'b0;
+            else if (timeout) stalled <= 1'b1;
+
+            if (boundary) window_partial <= stalled & ~tick;
 
             if (tick)       count_delay <= 17'd1;
             else if (armed) count_delay <= count_delay + 17'd1;
@@ -120,8 +130,10 @@ module cowrie_decoder (
     // event waiting for the arithmetic
     // A late edge can be followed by a window of a few clocks, so a second event
     // may arrive while the first is still in the arithmetic. It waits here, and
-    // the arithmetic copies n_high, n_total and delay when it takes an event.
-    logic   pending, pending_over, pending_level;
+    // the arithmetic copies n_high, n_total and delay when it takes an event. A
+    // time-out is clamped by mod_last, the level held up to its clock, so that an edge
+    // in the same clock does not count.
+    logic   pending, pending_over, pending_clamp, pending_level;
     logic   take;
     state_t state;
 
@@ -131,11 +143,13 @@ module cowrie_decoder (
         if (!reset_n) begin
             pending       <= 1'b0;
             pending_over  <= 1'b0;
+            pending_clamp <= 1'b0;
             pending_level <= 1'b0;
         end else if (closing | timeout) begin
             pending       <= 1'b1;
-            pending_over  <= timeout;
-            pending_level <= mod_sync;
+            pending_over  <= timeout | window_partial;
+            pending_clamp <= timeout;
+            pending_level <= mod_last;
         end else if (take) begin
             pending <= 1'b0;
         end
@@ -165,7 +179,7 @@ module cowrie_decoder (
     assign partial = {1'b0, product_high} + (product_low[0] ? {1'b0, multiplicand} : 18'd0);
 
     // last three results, oldest first
-    logic        entry_over;
+    logic        entry_over, entry_clamp;
     logic [16:0] entry_delay;
     logic [12:0] entry_duty;
     logic        older_valid, middle_valid, newer_valid;
@@ -202,6 +216,7 @@ module cowrie_decoder (
             falling        <= '0;
             correction     <= '0;
             entry_over     <= 1'b0;
+            entry_clamp    <= 1'b0;
             entry_delay    <= '0;
             entry_duty     <= '0;
             older_valid    <= 1'b0;
@@ -226,14 +241,15 @@ module cowrie_decoder (
                 IDLE:
                     if (take) begin
                         entry_over  <= pending_over;
+                        entry_clamp <= pending_clamp;
                         entry_delay <= delay;
                         entry_duty  <= pending_level ? FULL : 13'd0;
                         remainder   <= {1'b0, n_high};
                         quotient    <= '0;
                         divisor     <= n_total;
                         step        <= '0;
-                        if (pending_over) state <= PUSH;
-                        else              state <= DUTY_DIVIDE;
+                        if (pending_clamp) state <= PUSH;
+                        else               state <= DUTY_DIVIDE;
                     end
 
                 DUTY_DIVIDE, CORRECT_DIVIDE: begin
@@ -258,7 +274,7 @@ module cowrie_decoder (
                     newer_valid  <= 1'b1;
                     newer_over   <= entry_over;
                     newer_delay  <= entry_delay;
-                    if (entry_over)
+                    if (entry_clamp)
                         newer_duty <= entry_duty;
                     else
                         newer_duty <= rounded[13] ? FULL : rounded[12:0];
