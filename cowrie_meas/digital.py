@@ -1,3 +1,4 @@
+import re
 from typing import NamedTuple
 
 import numpy as np
@@ -124,3 +125,54 @@ def read_window_log(path):
     columns = {name: table[:, index] * 1e-9 for index, name in enumerate(times)}
     columns.update(high=table[:, 4].astype(int), total=table[:, 5].astype(int))
     return WindowLog(**columns)
+
+
+CASE_LINE = re.compile(r"case (\w+): (\d+) checks, (\d+) failures, (\d+) unknown outputs")
+END_LINE = "end of cases"
+
+
+class CaseResult(NamedTuple):
+    """One case of the decoder testbench as its line reports it."""
+
+    name: str
+    checks: int
+    failures: int
+    unknown_outputs: int
+
+
+def read_testbench_cases(text, names):
+    """Case lines of the decoder testbench's output, one for each of `names`, in that order. A
+    case line that does not parse, a case missing, repeated or not named, and an output without
+    its closing line all fail."""
+    cases = {}
+    order = []
+    ended = False
+    for line in text.splitlines():
+        if line == END_LINE:
+            ended = True
+        if not line.startswith("case "):
+            continue
+        match = CASE_LINE.fullmatch(line)
+        if not match:
+            raise ValueError(f"unreadable case line: {line}")
+        name = match.group(1)
+        if name not in names:
+            raise ValueError(f"case {name} is not one of the testbench's cases")
+        if name in cases:
+            raise ValueError(f"case {name} reported twice")
+        cases[name] = CaseResult(name, *(int(group) for group in match.groups()[1:]))
+        order.append(name)
+
+    missing = [name for name in names if name not in cases]
+    if missing:
+        raise ValueError(f"no line for case {', '.join(missing)}")
+    if order != list(names):
+        raise ValueError("cases reported out of order")
+    if not ended:
+        raise ValueError(f"no '{END_LINE}' line")
+    return [cases[name] for name in names]
+
+
+def failed_checks(cases):
+    """Failed checks over every case. A case that ran no check counts as one failure."""
+    return sum(case.failures if case.checks else max(case.failures, 1) for case in cases)

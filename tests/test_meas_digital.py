@@ -1,6 +1,6 @@
 import pytest
 
-from cowrie_meas.digital import read_code_log, read_window_log
+from cowrie_meas.digital import failed_checks, read_code_log, read_testbench_cases, read_window_log
 
 # two windows of a 30% square wave, as the monitor writes them, and an OVER frame
 LOG = (
@@ -87,3 +87,46 @@ def test_bad_window_lines_raise(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         read_window_log(path)
+
+
+# output of the decoder testbench, with a miss line and vvp's own closing line
+CASES = ("over_range", "exit_at_tick", "random_1")
+OUTPUT = (
+    "case over_range: 40 checks, 0 failures, 0 unknown outputs\n"
+    "  miss exit_at_tick: clock 96094: OVER 0, expected 1\n"
+    "case exit_at_tick: 21 checks, 3 failures, 0 unknown outputs\n"
+    "case random_1: 26 checks, 1 failures, 15 unknown outputs\n"
+    "end of cases\n"
+    "benches/decoder_tb.sv:578: $finish called at 19083720703125 (1fs)\n"
+)
+
+
+def test_testbench_cases_and_totals():
+    cases = read_testbench_cases(OUTPUT, CASES)
+    assert [case.name for case in cases] == list(CASES)
+    assert [case.checks for case in cases] == [40, 21, 26]
+    assert failed_checks(cases) == 4
+    assert sum(case.unknown_outputs for case in cases) == 15
+
+
+def test_case_without_checks_fails():
+    text = OUTPUT.replace("40 checks, 0 failures", "0 checks, 0 failures")
+    assert failed_checks(read_testbench_cases(text, CASES)) == 5
+
+
+@pytest.mark.parametrize("text", [
+    # a case missing, a case twice, a case not listed, out of order
+    OUTPUT.replace("case random_1: 26 checks, 1 failures, 15 unknown outputs\n", ""),
+    OUTPUT.replace("end of cases", "case random_1: 26 checks, 1 failures, 15 unknown outputs\nend of cases"),
+    OUTPUT.replace("case random_1", "case random_9"),
+    OUTPUT.replace("case over_range", "case swap").replace("case exit_at_tick", "case over_range")
+    .replace("case swap", "case exit_at_tick"),
+    # garbled lines, and a run that stopped before its end
+    OUTPUT.replace("21 checks, 3 failures", "21 checks, x failures"),
+    OUTPUT.replace("0 failures, 0 unknown outputs", "0 failures, 0 unknown"),
+    OUTPUT.replace("end of cases\n", ""),
+    "",
+])
+def test_garbled_testbench_output_fails(text):
+    with pytest.raises(ValueError):
+        read_testbench_cases(text, CASES)
