@@ -290,6 +290,56 @@ Feedback nodes pulled to ground in the gap
    (about 100 fF) on each feedback node now keeps it between 0.12 and 0.50 V. Recharging it moves
    VREFP and VREFN by 1.8 and 1.6 mV at either edge, without any path between the two pins.
 
+Decoder
+-------
+
+Window rules
+   A tick comes every 32,000 clocks, the first on the first clock after the release of reset. A
+   tick arms the boundary, and the next rising edge of the synchronized modulator output takes
+   it. That edge closes the open window and opens the next, and the closed window's code leaves
+   a frame later, once the alignment correction has its newer neighbour. The delay D of a closing
+   edge is counted in clocks from its tick, and an edge in the same clock as a tick takes that
+   tick with D = 0.
+
+   A tick that finds an older tick still armed is a time-out, whether or not an edge comes in
+   the same clock. Its frame gives OVER, with the code clamped to 0 or 8191 by ``mod_last``, the
+   level that the modulator held up to that clock. The open window is dropped without a code,
+   and the new tick stays armed. An edge in the same clock as such a tick takes the new tick with
+   D = 0 and opens a whole window, because that window starts on the edge that takes its own
+   tick.
+
+   The window opened by the first edge after a time-out, in a later clock than the time-out, is
+   partial and can be a single modulator period long. Its code is its own counted duty with OVER
+   asserted, and it gets no alignment correction, which is skipped next to every OVER frame. A
+   code without OVER therefore spans a whole frame from edge to edge. At most one event, a
+   closing or a time-out, comes in a clock.
+
+   decoder_tb checks these rules in Icarus. A reference in the testbench samples the ``mod``
+   wire through two flops of its own, recounts N_high, N_total and D of every window, and
+   forms each code with the rounding, clamps and correction written out as plain integer
+   arithmetic. Every window's counts are compared with the decoder's ``n_high``, ``n_total`` and
+   ``delay`` registers, and every code and OVER with the outputs, bit for bit. The cases drive
+   ``mod`` from edge lists, and a case with another driver only has to drive that wire.
+
+Edge on a tick with an older tick armed
+   The decoder closed the older window when a rising edge came in the same clock as a tick while
+   an older tick was still armed, and left the new tick armed. The next edge then closed a window
+   of one modulator period and gave its code without OVER. In the case review_stall_then_70 (a
+   stall, then a 70% square wave of 111.37 clocks whose first rising edge meets tick 3) that
+   decoder gave 5757 with OVER low where the time-out's 0 with OVER was due. It also gave the
+   window after every time-out without OVER, and it clamped a time-out by the sample of its own
+   clock. Against it the testbench counted 39 failures in 14 of its 24 cases. The decoder now
+   ends such a frame as a time-out, clamps it by ``mod_last``, and flags the window opened after
+   a time-out as partial (``window_partial``).
+
+Time-out and window in one clock in the monitor
+   The testbench monitor of the channel and tone benches logged either a closing window or a
+   time-out in a clock, and took the older tick for an edge while a tick was armed. With an edge
+   on a tick after a time-out, an Icarus run of the monitor paired the time-out's code with the
+   next window's ticks and counts, and every later code with the window after its own. The
+   monitor now logs the time-out of such a clock before its window and gives an edge that meets
+   a tick the time of that tick. Its log format is unchanged.
+
 Decoder in the transistor runs
 ------------------------------
 
@@ -636,6 +686,15 @@ The first window a frame after reset
    over five corners, and 3.6 ms instead of 4.04 ms for the tone. Moving the window to a new place
    in the run also moved the channel's figure at tt_1v20_27c (see "A channel level at a
    clock-locked period").
+
+Decoder testbench at two and a half minutes of CPU time
+   The first decoder_tb took 152 s of CPU time for 6.6 million clocks. Its reference ran a whole
+   step through an automatic task on every clock, in an always block of its own, and the stall
+   cases ran two frames of square wave before the stall. The decoder alone runs at about 200,000
+   clocks a second in Icarus here. The reference now takes its whole step only in a clock with a
+   tick or a rising edge and shares one always block with the output checks, and most stalls
+   start at the release, so the 24 cases run 4.9 million clocks. A ``signoff sim`` of the bench
+   took 43 s of CPU time on a shared machine.
 
 Bench time-outs sized for a run alone
    The first CI run of the one-level channel segments (commit 994cffc) gave the channel 40 and the

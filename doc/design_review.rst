@@ -52,8 +52,9 @@ results, with the core (op-amp and comparator) extracted unless the line says sc
      - serious
      - The decoder bench compares N_high, N_total, D, CODE and OVER bit-exactly with a recount, and
        the logic fault becomes a frame counter that wraps at 32,001.
-     - decoder_tb, logic fault
-     - not built yet (decoder_tb). N_high, N_total and D are held in named registers.
+     - decoder_tb in every case, and the decoder_frame_counter fault
+     - met: 0 failures in 24 cases, and the frame counter that wraps at 32,001 gave 230 failures
+       in all 24 (``signoff sim`` of commit 4b2d88b, not a CI run)
    * - 5
      - PMOS flicker noise in the kit is about four times the plan's estimate, so a pair sized for
        offset alone gives 45 to 50 uVrms at 85 C.
@@ -84,8 +85,12 @@ results, with the core (op-amp and comparator) extracted unless the line says sc
      - moderate
      - After a time-out OVER is asserted with a clamped code at every tick until an edge comes, and
        the next window opens only on a rising edge.
-     - decoder_tb over-range case
-     - built in the decoder, not yet tested (decoder_tb)
+     - decoder_tb over_range (+50%, a stall at +110% with three time-outs, then +50%) and the ten
+       exit cases (the first rising edge after a stall from one period before a tick to one
+       period after it)
+     - met: 8191 with OVER at each time-out, the partial window after the stall with OVER and
+       then codes without OVER, all equal to the recount (``signoff sim`` of commit 4b2d88b, not
+       a CI run)
    * - 9
      - The stability bench has no DC path around the integrator, and its loop gain crosses 0 dB
        twice.
@@ -131,8 +136,10 @@ results, with the core (op-amp and comparator) extracted unless the line says sc
        code of 8235, which wraps to 43 in 13 bits with OVER low.
      - serious
      - The corrected code is computed with two more bits and saturated to 0 and 8191.
-     - decoder_tb steps near full scale in both directions
-     - built in the decoder, not yet tested (decoder_tb)
+     - decoder_tb steps_95_to_5, steps_995_to_005 and step_98_to_zero
+     - met: the corrected codes next to the steps between 99.5% and 0.5% duty and from 99% to
+       50% were limited to 8191 and 0, equal to the recount (``signoff sim`` of commit 4b2d88b,
+       not a CI run)
    * - 15
      - A supply ramp of 20 us injects enough current through the bias nodes to start the
        constant-gm cell even if its start-up branch is too weak, so the start-up rows cannot show
@@ -228,10 +235,16 @@ the decoder bench and the model, which are built after this table's run.
      - A rising edge in the same clock as a tick, while an older tick is still armed, leaves the
        new tick armed, so the next edge closes a one-period window and emits it without OVER.
      - moderate
-     - The coincident edge must close the older window and take the new tick with a delay of
-       zero, and every code without OVER must span a whole frame.
-     - directed cases in decoder_tb
-     - open: not fixed in the decoder, and decoder_tb is not built
+     - A tick that finds an older tick armed ends its frame as a time-out (OVER, clamped by the
+       level held before that clock), drops the open window and stays armed, and an edge in the
+       same clock takes it with a delay of zero and opens a whole window. The window opened by
+       the first edge after a time-out carries OVER, so every code without OVER spans a whole
+       frame (design notes).
+     - decoder_tb meet_after_timeout, meet_with_window_open, review_stall_then_70 and the ten
+       exit cases
+     - met: the review's case gives the time-out's 0 with OVER and then 5734 without OVER, and
+       all 13 cases equal the recount. The decoder before the fix failed 14 of the 24 cases with
+       39 failures (``signoff sim`` of commit 4b2d88b, not a CI run)
    * - 22
      - The tone's SINAD divides the fit residual by N and reads 0.7 dB high with 20 codes.
      - minor
