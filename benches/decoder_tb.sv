@@ -2,12 +2,12 @@
 
 module decoder_tb;
 
-    localparam real CLOCK = 3.90625;
+    localparam real CLOCK = 3.90625;         // ns
     localparam int  FRAME = 32000;
     localparam int  FULL = 8191;
-    localparam real LIMIT_CYCLE = 111.37;
-    localparam int  LATENCY = 128;
-    localparam int  DETAILS = 8;
+    localparam real LIMIT_CYCLE = 111.37;    // clocks, 2.3 MHz at zero input
+    localparam int  LATENCY = 128;           // clocks from an event to its code, at most
+    localparam int  DETAILS = 8;             // miss lines printed a case
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
