@@ -5,10 +5,12 @@ from pathlib import Path
 
 from cowrie_meas.digital import failed_checks, read_testbench_cases
 
-SOURCES = ["rtl/cowrie_decoder.sv", "benches/decoder_tb.sv"]
+SOURCES = ["rtl/cowrie_decoder.sv", "model/cowrie_model.sv", "benches/decoder_tb.sv"]
+MODEL = ["tests/cases/decoder_tb_model.params", "tests/cases/decoder_tb_model.stim"]
 
 # the testbench's cases in the order that it runs them; a case added there is added here too
 CASES = (
+    "model_over_range",
     "steps_95_to_5",
     "steps_995_to_005",
     "step_98_to_zero",
@@ -53,7 +55,8 @@ if compiled.returncode != 0:
 
 try:
     run = subprocess.run(
-        ["vvp", "-n", "decoder_tb.vvp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT
+        ["vvp", "-n", "decoder_tb.vvp", f"+params={Path(MODEL[0]).resolve()}", f"+stimulus={Path(MODEL[1]).resolve()}"],
+        cwd=folder, capture_output=True, text=True, timeout=TIMEOUT
     )
 except subprocess.TimeoutExpired:
     sys.exit(f"vvp ran past {TIMEOUT} s")

@@ -17,7 +17,13 @@ module decoder_tb;
     logic        valid, over;
 
     // drivers of mod
-    assign mod = edge_mod;
+    // The model runs from time zero with its own stimulus, so its case comes first.
+    logic use_model = 1'b0;
+    wire  model_mod;
+
+    cowrie_model model (.mod(model_mod));
+
+    assign mod = use_model ? model_mod : edge_mod;
 
     cowrie_decoder dut (.clk, .rst_n, .mod, .code, .valid, .over);
 
@@ -440,6 +446,16 @@ module decoder_tb;
     real period, duty;
 
     initial begin
+        // the real-number modulator at +50%, with 300 us at +110% from 400 us
+        begin_case("model_over_range", 1'b0, 0.0);
+        use_model = 1'b1;
+        run_case(case_end(11));
+        use_model = 1'b0;
+        require("time-outs at 8191", seen_timeout_high, 1, 3);
+        require("partial windows", seen_partial, 1, 1);
+        require("codes without OVER", seen_plain_codes, 5, 100);
+        end_case();
+
         // steps near full scale
         begin_case("steps_95_to_5", 1'b0, 1000.3);
         square(0.95, modulator_period(0.95), 3 * FRAME, 0.0);

@@ -136,32 +136,33 @@ module cowrie_model (
     task automatic read_parameters(input string path);
         integer file, count;
         logic [8*32-1:0] name;
+        logic [8*256-1:0] line;
         real value;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "cowrie_model: cannot open parameters %s", path);
         ri = -1; rf_low = -1; rf_high = -1; vref = -1; capacitance = -1; a0 = -1; gbw = -1;
         hysteresis = -1; centre = 0; delay = -1; offset = 0; noise_density = -1;
-        while (!$feof(file)) begin
-            count = $fscanf(file, "%s %f\n", name, value);
-            if (count == 2) begin
-                case (name)
-                    "ri_ohm":               ri = value;
-                    "rf_low_ohm":           rf_low = value;
-                    "rf_high_ohm":          rf_high = value;
-                    "vref_v":               vref = value;
-                    "capacitance_f":        capacitance = value;
-                    "a0":                   a0 = value;
-                    "gbw_hz":               gbw = value;
-                    "hysteresis_v":         hysteresis = value;
-                    "threshold_centre_v":   centre = value;
-                    "delay_s":              delay = value;
-                    "offset_v":             offset = value;
-                    "noise_density_v":      noise_density = value;
-                    default: $fatal(1, "cowrie_model: unknown parameter %0s in %s", name, path);
-                endcase
-            end else if (count > 0) begin
-                $fatal(1, "cowrie_model: unreadable line in %s", path);
-            end
+        while ($fgets(line, file)) begin
+            // blank lines and comments that begin with "# " are skipped
+            name  = "";
+            count = $sscanf(line, "%s %f", name, value);
+            if (count <= 0 || name == "#") continue;
+            if (count != 2) $fatal(1, "cowrie_model: unreadable line in %s", path);
+            case (name)
+                "ri_ohm":             ri = value;
+                "rf_low_ohm":         rf_low = value;
+                "rf_high_ohm":        rf_high = value;
+                "vref_v":             vref = value;
+                "capacitance_f":      capacitance = value;
+                "a0":                 a0 = value;
+                "gbw_hz":             gbw = value;
+                "hysteresis_v":       hysteresis = value;
+                "threshold_centre_v": centre = value;
+                "delay_s":            delay = value;
+                "offset_v":           offset = value;
+                "noise_density_v":    noise_density = value;
+                default: $fatal(1, "cowrie_model: unknown parameter %0s in %s", name, path);
+            endcase
         end
         $fclose(file);
         if (ri <= 0 || rf_low <= 0 || rf_high <= 0 || vref <= 0 || capacitance <= 0 || a0 <= 0
@@ -172,6 +173,7 @@ module cowrie_model (
     task automatic read_stimulus(input string path);
         integer file, count;
         logic [8*16-1:0] kind;
+        logic [8*256-1:0] rest;
         real first, second, third;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "cowrie_model: cannot open stimulus %s", path);
@@ -181,7 +183,9 @@ module cowrie_model (
         while (!$feof(file)) begin
             count = $fscanf(file, "%s", kind);
             if (count != 1) break;
-            if (kind == "level") begin
+            if (kind == "#") begin
+                count = $fgets(rest, file);
+            end else if (kind == "level") begin
                 if ($fscanf(file, "%f %f\n", first, second) != 2)
                     $fatal(1, "cowrie_model: a level line needs a time and a value in %s", path);
                 step_time.push_back(first);
