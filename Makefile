@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # the benches' post scripts import the measurement package from here
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build sim mc test pytest signoff layout pictures drc lvs pex model sndr-sweep datasheet clean
+.PHONY: all build sim mc test pytest signoff layout pictures flow drc lvs pex model sndr-sweep datasheet clean
 
 all: build
 
@@ -88,9 +88,20 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py | $(VENV_STAMP)
 	test -s $@
 	$(PYTHON) layout/extblock.py $@
 
+# The decoder through the OpenROAD flow, in build/flow. signoff runs the same script in a folder
+# of its own (bench decoder_flow), so make build leaves it out.
+DECODER_GDS := build/flow/results/ihp-sg13g2/cowrie_decoder/base/6_final.gds
+
+flow:
+	python3 flow/decoder_flow.py
+
+$(DECODER_GDS): rtl/cowrie_decoder.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+	python3 flow/decoder_flow.py
+
 # the layout pictures in doc/, drawn by KLayout from the GDS
-pictures: layout $(VENV_STAMP)
+pictures: layout $(DECODER_GDS) $(VENV_STAMP)
 	for cell in $(DRAWN); do $(PYTHON) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
+	$(PYTHON) layout/picture.py $(DECODER_GDS) doc/cowrie_decoder_layout.png
 
 drc lvs pex: layout $(VENV_STAMP)
 	@for cell in $(DRAWN); do \
