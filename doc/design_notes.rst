@@ -455,6 +455,63 @@ A channel level at a clock-locked period
    alignment residual for an ideal modulator, whose edges meet the clock at random phases; the
    noiseless runs met fewer phases, and their figure followed the time points.
 
+Decoder flow
+------------
+
+The decoder is placed and routed by the stock OpenROAD flow on sg13g2_stdcell at 256 MHz, with
+the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty as the flow's two corners, so that
+it repairs setup and hold at both, and a 5% derate, early and late, in the SDC. ``python3
+flow/decoder_flow.py`` (``make flow``, or the command bench decoder_flow) runs it from the RTL to
+a routed design with fill cells. The final report gives only the worse of the two corners, so the
+script then times the final database in OpenSTA at each corner with the flow's own extracted
+parasitics, and fails unless the worse of those agrees with the flow's figure within 5 ps. The
+flow extracts one set of parasitics, which both corners share. mod and rst_n change at any time
+and enter two-flop synchronizers, so each keeps a 1 ns bound to its synchronizer and no hold or
+removal check. The outputs have a fifth of the period outside.
+
+The first settings met at both corners. A run on two threads gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30
+
+   * - Figure
+     - Value
+   * - setup slack, slow and fast
+     - 0.337 ns and 0.856 ns
+   * - hold slack, slow and fast
+     - 0.286 ns and 0.120 ns
+   * - detailed-route violations
+     - 0
+   * - standard cells, without the 15,586 fill cells (the kit has no tap cells)
+     - 2,614
+   * - standard-cell area, from the flow's final metrics
+     - 44,796 um2
+   * - die
+     - 353.6 um by 353.6 um, from a core utilization of 40%
+   * - power at 256 MHz, slow and fast
+     - 9.76 mW and 15.0 mW
+   * - run time (``signoff sim``)
+     - 4 min 30 s, 448 CPU s
+
+The longest path at the slow corner runs from ``newer_duty[0]`` through twelve cells to
+``falling[12]``, the 13-bit difference of the oldest and newest duty cycles that the sequencer takes
+in EVALUATE, and arrives 3.32 ns after its clock pin. Power comes from the flow's report_power with
+OpenSTA's default activity, because no simulation activity is read. Every input toggles 0.1 times a
+clock period at a duty of 0.5, the clock twice, and the registers and gates pass activity on from
+their inputs, which overstates the counters' bits. The clock tree is 44% of the total. Detailed
+routing takes about 170 s of the run.
+
+The routed decoder is pictured in doc/cowrie_decoder_layout.png, drawn by ``layout/picture.py``
+from the flow's 6_final.gds (``make pictures``, which runs the flow first if its GDS is missing or
+older than the RTL and the flow's files).
+
+Power of both corners read from the slow one
+   The final report names the corners in its path reports as well as in its power section, and the
+   first reading took the first total after each corner's name, which gave the slow corner's
+   9.76 mW for both. The totals are now read from the power section alone, and a test holds them
+   with a path report ahead of that section.
+
 Bias
 ----
 

@@ -1,4 +1,4 @@
-"""Draws a GDS written by `make layout` as a PNG for the documents:
+"""Draws a GDS written by `make layout` or by the decoder's flow as a PNG for the documents:
 python3 layout/picture.py build/layout/CELL.gds doc/CELL_layout.png"""
 import os
 import sys
