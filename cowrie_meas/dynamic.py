@@ -41,8 +41,8 @@ def sine_fit(time, values, frequency):
     return SineFit(float(np.hypot(cosine, sine)), float(np.arctan2(-sine, cosine)), float(offset), residual)
 
 
-def sndr_db(samples, sample_rate, frequency=None, band=(20.0, None)):
-    """SNDR of a uniformly sampled tone from a Blackman-Harris windowed FFT."""
+def spectrum(samples, sample_rate):
+    """One-sided power spectrum of a record through a Blackman-Harris window, with its bin frequencies."""
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or samples.size < 16 * LOBE_BINS:
         raise ValueError(f"need a 1-D record of at least {16 * LOBE_BINS} samples")
@@ -52,7 +52,19 @@ def sndr_db(samples, sample_rate, frequency=None, band=(20.0, None)):
     window = windows.blackmanharris(count, sym=False)
     power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
     power[1 : (count + 1) // 2] *= 2
-    bins = np.fft.rfftfreq(count, 1 / sample_rate)
+    return np.fft.rfftfreq(count, 1 / sample_rate), power
+
+
+def sine_peak_power(count, amplitude):
+    """Power in the peak bin of spectrum() for a coherent sine of this amplitude."""
+    window = windows.blackmanharris(count, sym=False)
+    return 2 * (amplitude * window.sum() / 2) ** 2
+
+
+def sndr_db(samples, sample_rate, frequency=None, band=(20.0, None)):
+    """SNDR of a uniformly sampled tone from a Blackman-Harris windowed FFT."""
+    bins, power = spectrum(samples, sample_rate)
+    count = np.asarray(samples).size
 
     # signal bin
     if frequency is None:

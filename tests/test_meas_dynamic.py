@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cowrie_meas.dynamic import sine_fit, sndr_db
+from cowrie_meas.dynamic import sine_fit, sine_peak_power, sndr_db, spectrum
 
 
 def white_noise(rms, size, seed):
@@ -63,3 +63,19 @@ def test_sndr(frequency, given, count, noise_rms, harmonic):
 def test_sndr_short_record():
     with pytest.raises(ValueError, match="at least"):
         sndr_db(np.cos(np.arange(40)), 8e3)
+
+
+def test_spectrum_peak_of_coherent_sine():
+    count, sample_rate = 256, 8e3
+    codes = 4096 + 3000 * np.cos(2 * np.pi * 1e3 * np.arange(count) / sample_rate + 0.4)
+    bins, power = spectrum(codes, sample_rate)
+    assert bins.size == count // 2 + 1
+    assert bins[32] == pytest.approx(1e3)
+    assert int(np.argmax(power)) == 32
+    assert power[32] == pytest.approx(sine_peak_power(count, 3000.0), rel=1e-9)
+    assert power[0] < 1e-12 * power[32]
+
+
+def test_spectrum_needs_a_long_record():
+    with pytest.raises(ValueError, match="at least 80"):
+        spectrum(np.ones(79), 8e3)
