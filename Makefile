@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
 # python environment
 VENV := build/venv
 VENV_STAMP := $(VENV)/.installed
-PYTHON_PACKAGES := numpy scipy pytest klayout
+PYTHON_PACKAGES := numpy scipy pytest klayout matplotlib
 PYTHON := $(VENV)/bin/python
 
 # The venv goes first on the path, because signoff starts the benches' scripts as plain python3.
@@ -114,8 +114,11 @@ sndr-sweep: $(VENV_STAMP)
 	JOBS=$(JOBS) $(PYTHON) model/sweep.py doc/sndr_sweep.csv \
 	    $(foreach corner,$(SWEEP_CORNERS),$(corner)=build/model/$(corner)/spec/model/$(corner)/model.params)
 
-datasheet:
-	@echo "make datasheet: not built yet (pending: datasheet)"; exit 1
+# the datasheet and its curves in doc/, from the runs of every configuration under RUN
+RUN ?= build/signoff
+
+datasheet: $(VENV_STAMP)
+	$(PYTHON) tools/datasheet.py --run $(RUN) --sweep doc/sndr_sweep.csv --out doc
 
 clean:
 	rm -rf build
