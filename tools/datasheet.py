@@ -496,7 +496,7 @@ def level_duties(path, vdd):
 
 
 def dc_steps_curves(run, configs):
-    """(corner, levels in V, duties) at every corner where the duty-cycle INL row was measured."""
+    """(configuration, corner, levels in V, duties) at every corner where a dc_steps row was measured."""
     curves = []
     for config in configs:
         corners = {corner["name"]: corner for corner in config["corners"]}
@@ -887,17 +887,19 @@ def curve_section(data, out):
 
 
 def layout_section(results, out):
-    lines = ["The op-amp and the comparator as `make pictures` draws them from the GDS of `make layout`.", ""]
+    lines = ["The op-amp and the comparator as `make pictures` draws them from the GDS of `make layout`. Area, "
+             "DRC, LVS and the extracted wiring capacitance are those of the block's own signoff run.", ""]
     rows = []
     for name in ("cowrie_opamp", "cowrie_comparator"):
         result = results[name]
-        if result.checks:
-            area = result.figures.get(f"{name}.area_um2")
-            rows.append([name, f"{area:.1f} um2" if area is not None else "not reported",
-                         *[_check_text(result.checks, check) for check in ("drc", "lvs")]])
-        else:
-            rows.append([name, "not in this run", "not in this run", "not in this run"])
-    lines += _table(["block", "area", "DRC", "LVS"], rows) + [""]
+        if not result.checks:
+            rows.append([name, *["not in this run"] * 4])
+            continue
+        area, wiring = (result.figures.get(f"{name}.{figure}") for figure in ("area_um2", "wiring_fF"))
+        rows.append([name, f"{area:.1f} um2" if area is not None else "not reported",
+                     *[_check_text(result.checks, check, name) for check in ("drc", "lvs")],
+                     f"{wiring:.1f} fF" if wiring is not None else "not reported"])
+    lines += _table(["block", "area", "DRC", "LVS", "wiring"], rows) + [""]
     for picture in PICTURES:
         lines += [f"![{picture.removesuffix('_layout.png')}]({_link(out, ROOT / 'doc' / picture)})", ""]
     decoder = ROOT / "doc" / DECODER_PICTURE
@@ -908,16 +910,21 @@ def layout_section(results, out):
     return lines
 
 
-def _check_text(checks, name):
-    check = checks.get(name)
-    if not check:
+def _check_text(checks, check, cell):
+    if check not in checks:
         return "not in this run"
-    texts = "; ".join(item.get("text", "") for item in check.get("items", []))
-    return f"{check.get('status', '')}: {texts}" if texts else check.get("status", "")
+    items = [item for item in checks[check].get("items", []) if item.get("name") == cell]
+    if len(items) != 1:
+        raise DatasheetError(f"report.json: check {check} has {len(items)} items for {cell}")
+    return f"{items[0].get('status')}: {items[0].get('text')}"
 
 
 def gather(run, sweep, partial):
-    """Everything that the datasheet reads, so that a missing or garbled input fails before any file is written."""
+    """Everything that the datasheet reads, before any file is written.
+
+    The tables, the logs of every bench that a row was measured with, the pictures and the sweep must be
+    there and readable, or the datasheet fails. A bench that is not in the run (pending, or left out of a
+    partial run) is said so in the text, and a figure missing from a log that is there reads "not printed"."""
     run, sweep = Path(run), Path(sweep)
     configs = configurations(ROOT / "signoff")
     pending = read_pending(ROOT / "signoff" / "pending")
