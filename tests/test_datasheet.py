@@ -8,6 +8,7 @@ import pytest
 from tools.datasheet import (
     DatasheetError,
     dc_steps_curves,
+    decoder_figures,
     level_duties,
     performance,
     performance_table,
@@ -288,3 +289,16 @@ def test_dc_steps_log_must_agree(tmp_path):
     (folder / "dc_steps.txt").unlink()
     with pytest.raises(FileNotFoundError):
         dc_steps_curves(tmp_path, [config])
+
+
+def test_decoder_figures_only_where_the_flow_ran(tmp_path):
+    assert decoder_figures(tmp_path) is None
+    folder = tmp_path / "cowrie" / "spec" / "decoder_flow" / "tt_1v20_27c"
+    folder.mkdir(parents=True)
+    with pytest.raises(DatasheetError, match="command.log: no such file"):
+        decoder_figures(tmp_path)
+    (folder / "command.log").write_text("cell_count = 1520\ncore_area_um2 = 12000.5\nsetup_slack_ns = 0.4\n")
+    assert decoder_figures(tmp_path) == {"cell_count": "1520", "core_area_um2": "12000.5"}
+    (folder / "command.log").write_text("cell_count = 1520\npower_uw = high\n")
+    with pytest.raises(DatasheetError, match="not a number"):
+        decoder_figures(tmp_path)

@@ -648,7 +648,7 @@ def plot_sweep(points, vary, title, path):
     axes.set_title(title, fontsize=9)
     corners = list(dict.fromkeys(point.corner for point in points))
     floor = min([point.sndr_db for point in points if point.sndr_db is not None] + [0.0]) - 5
-    failed_label = "failed run (no SNDR)"
+    over_label = "OVER in the record"
     for corner in corners:
         series = sweep_series(points, corner, vary)
         x = np.array([point.amplitude_dbfs if vary == "amplitude" else point.frequency_hz for point in series])
@@ -657,11 +657,11 @@ def plot_sweep(points, vary, title, path):
         line, = axes.plot(x, sndr, marker="o", label=corner)
         over = np.array([bool(point.over_codes) for point in series], dtype=bool)
         if over.any():
-            axes.plot(x[over], sndr[over], "s", mfc="none", color="black", ms=10,
-                      label="OVER in the record" if corner == corners[0] else None)
+            axes.plot(x[over], sndr[over], "s", mfc="none", color="black", ms=10, label=over_label)
+            over_label = None
         if (~good).any():
             axes.plot(x[~good], np.full((~good).sum(), floor), "x", color=line.get_color(), ms=10, mew=2,
-                      label=f"{corner}: {failed_label}")
+                      label=f"{corner}: failed run (no SNDR)")
     axes.set_xlabel("amplitude (dBFS), 1 kHz" if vary == "amplitude" else "frequency (Hz), -1 dBFS")
     if vary == "frequency":
         axes.set_xscale("log")
@@ -752,14 +752,14 @@ DESCRIPTION = [
     "close on rising edges of mod, so no period has to be measured. Each code is the ratio of the two "
     "counts, moved to its nominal sampling instant by a first-order correction.",
     "",
-    "The op-amp and the comparator are drawn, and every channel figure comes from their extracted netlists. "
-    "The bias cell, the DAC, the integrating capacitors and the resistors are schematic, with estimated "
-    "wire loads.",
+    "The op-amp and the comparator are drawn, and every bench that holds them simulates their extracted "
+    "netlists. The bias cell, the DAC, the integrating capacitors and the resistors are schematic, with "
+    "estimated wire loads.",
 ]
 
 PINS = [
     ["VDDA, VSSA", "supply", "1.14 to 1.26 V", "analog supply, the only supply whose power is specified"],
-    ["VINP, VINN", "input", "±300 mV differential around 0.35 V", "drives the input resistors, so a source resistance adds to them"],
+    ["VINP, VINN", "input", "±300 mV differential around 0.35 V", "connects straight to the input resistors, so a source resistance adds to them"],
     ["VREFP, VREFN", "input", "0.50 V and 0.20 V", "their difference sets full scale, and each carries a nearly constant 0.15 V/R"],
     ["VCM", "input", "0.35 V", "input common mode and the target of the op-amp's output common mode"],
     ["CLK", "input", "256 MHz", "decoder clock, never an analog node"],
