@@ -942,10 +942,10 @@ def gather(run, sweep, partial):
     cowrie = next(config for config in configs if config["name"] == "cowrie")
     present = results["cowrie"].present
     dates = sorted({result.date for result in results.values() if result.present})
-    newest = max((run / name).stat().st_mtime for name, result in results.items() if result.present)
+    oldest = min((run / name).stat().st_mtime for name, result in results.items() if result.present)
     return {
         "run": run, "partial": partial, "configs": configs, "pending": pending, "results": results,
-        "commit": commit, "older": committed is not None and committed > newest, "dates": dates,
+        "commit": commit, "older": committed is not None and committed > oldest, "dates": dates,
         "label": f"{'partial ' * partial}run of commit {commit}",
         "duty": dc_steps_curves(run, [config for config in configs if results[config["name"]].present]),
         "model": model_logs(run, cowrie) if present else {},
@@ -964,10 +964,12 @@ def write(data, out):
               f"{data['commit']}, dated {' to '.join([dates[0], dates[-1]] if len(dates) > 1 else dates)}. "
               "It is not edited by hand."]
     if data["older"]:
-        notice += ["", f"Note that commit {data['commit']} is newer than the run, so the run was made from an earlier commit."]
+        notice += ["", f"Note that commit {data['commit']} is newer than a configuration's run, so that run was made "
+                   "from an earlier commit."]
     if data["partial"]:
-        notice += ["", "This is a partial run, made with `signoff sim` on some benches and corners. Rows marked "
-                   "\"not in this run\" were not simulated, and no row has a verdict."]
+        notice += ["", "This datasheet comes from a partial run, which left out some benches and corners. Rows marked "
+                   "\"not in this run\" were not simulated, and a configuration without a verdict was run with "
+                   "`signoff sim`."]
     results = data["results"]
     context = {
         "out": out,
