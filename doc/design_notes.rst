@@ -290,6 +290,38 @@ Feedback nodes pulled to ground in the gap
    (about 100 fF) on each feedback node now keeps it between 0.12 and 0.50 V. Recharging it moves
    VREFP and VREFN by 1.8 and 1.6 mV at either edge, without any path between the two pins.
 
+Real-number model
+-----------------
+
+Crossing search dominated the model's run time
+   The model first found each threshold crossing by walking the closed-form state in 50 ns steps
+   and then bisecting, 20 steps and three Newton steps a crossing. A 4 ms run of the model alone
+   with a 1 kHz tone took 4.2 s in Icarus, where the decoder alone takes 3.3 s for the same 4 ms.
+   Newton's method now starts from the straight line through the state and its slope, and the
+   walk is kept for a start whose slope points away from the threshold (over-range) or for a
+   Newton result that does not land within 1 nV of the threshold less than 2 us ahead. The same run
+   took 1.1 s and gave the same 12,080 edges.
+
+Icarus reads the model's files into vectors
+   In Icarus 13 a ``case`` on a ``string`` read by ``$fscanf`` failed in vvp with an operand width
+   error, and a function may not have an output argument. The model reads each name into a packed
+   vector and finds a crossing in a task.
+
+Model limit cycle a few percent above the transistors'
+   At every corner the model's limit cycle lies 3% to 4% above the transistors' at zero input
+   (2.1559 against 2.0886 MHz at tt_1v20_27c, 3.0176 against 2.9042 MHz at ff_1v26_85c, in a
+   ``signoff sim`` of the model bench at every corner on the tree of commit bc175da). The loop delay
+   is fitted from the comparator driven through 1 kOhm by a ramp at the integrator's slope, plus the
+   DAC's delay and 1/(2 pi GBW) for the op-amp, and the op-amp's own step at each switching of the
+   DAC is not modelled. Which part is short was not measured. The duty cycle, which the model rows
+   judge, does not depend on the loop delay, and agreed within 0.052% of full scale.
+
+Halved integrating capacitor in the model
+   With the planted fault's patch applied to a copy of commit bc175da, the model bench at
+   tt_1v20_27c fitted 0.6244 pF instead of 1.2488 pF, and the model's limit cycle moved from 2.1559 to
+   3.5845 MHz (the transistors' from 2.0886 to 3.357 MHz) and its SNDR from 64.93 to 64.17 dB. The
+   duty cycles still agreed within 0.039% of full scale, because the capacitor scales both alike.
+
 Decoder
 -------
 
