@@ -210,7 +210,7 @@ def main():
     print(f"fit_hysteresis_mv = {parameters['hysteresis_v'] * 1e3:.2f}")
     print(f"fit_comparator_delay_ns = {comparator_delay * 1e9:.3f}")
     print(f"fit_dac_delay_ns = {dac_delay * 1e9:.3f}")
-    print(f"fit_offset_uv = {parameters['offset_v'] * 1e6:.4f}")
+    print(f"fit_offset_uv = {parameters['offset_v'] * 1e6:.3g}")
     print(f"fit_noise_nv = {parameters['noise_density_v'] * 1e9:.2f}")
 
 if __name__ == "__main__":
