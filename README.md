@@ -123,6 +123,84 @@ ff_1v26_85c, every corner outside), and the halved integrating capacitor by the 
 Schematic and extracted figures of the limit cycle and both margins stand side by side in the
 design notes ("Schematic and extracted, side by side").
 
+## Model
+
+The real-number model (`model/cowrie_model.sv`) stands for the modulator in runs too long for
+transistors, and drives the same decoder RTL in Icarus. Between two edges of mod the loop is linear,
+so the model writes the integrator's differential output x in closed form,
+
+    C dx/dt = (u(t) + Vos + n(t)) / Ri - I_fb(mod) - k C x,    k = (1/Ri + 1/Rf) / (A0 C)
+    I_fb = +(VREFP - VREFN) / Rf_low while mod is low, -(VREFP - VREFN) / Rf_high while it is high
+
+and solves each crossing of centre ± h/2 by Newton's method from the straight line. mod changes a
+loop delay later: the comparator's and the DAC's delay plus 1/(2 pi GBW) of the op-amp. Only mod's
+edges advance simulation time, and only the decoder runs on the 256 MHz clock. The input-referred
+noise moves each crossing by a Gaussian step of the integrated noise since the last crossing
+(variance en^2/2 times the interval, over (Ri C)^2) divided by the slope, from a fixed seed. The
+input u(t) is a list of DC levels and a tone.
+
+Each parameter comes from a block run at the same corner, which the model bench (`benches/model.py`)
+makes through signoff's header and netlists before it runs the model:
+
+| parameter | block run |
+|---|---|
+| input path Ri (R and the 1 kOhm source) | DC, integrator network with its summing nodes held at 0.35 V, 100 mV across the input (`benches/model_network.sp`) |
+| feedback path Rf_low, Rf_high (R, the DAC's Ron and the 100 Ohm reference pins) | DC, the same network and the DAC in each state |
+| C | AC at 1 MHz from the output to the held summing node |
+| A0 and GBW | the op-amp's loop gain in place (`benches/opamp_gbw.sp`), A0 taken at 1 kHz |
+| hysteresis h and its centre | the comparator's slow triangle (`benches/comparator_hysteresis.sp`) |
+| loop delay | the comparator driven by a ramp at the integrator's slope at zero input, and the DAC's current against mod (`benches/model_delay.sp`) |
+| offset Vos | the summing nodes' imbalance of the op-amp in the integrator at DC, times (1 + Ri/Rf) (`benches/model_offset.sp`) |
+| noise density en | the integrator's input-referred noise over 20 Hz to 4 kHz (`benches/noise.sp`), as a white density of the same power in band |
+
+The bench then runs the model and the whole modulator on transistors (extracted core) at -50%,
+zero and +50% of full scale, and compares their duty cycles. It scores SNDR from 256 codes of a
+1 kHz tone at -1 dBFS, after eight codes of lead-in, with a Blackman-Harris window, the signal
+within five bins of the tone and noise and distortion from 20 Hz to 4 kHz. `make model
+CORNER=...` runs the same bench at one corner. `tests/test_model.py` checks the model's period and
+duty against an ideal modulator's.
+
+`make sndr-sweep` fits the model at tt_1v20_27c and at ss_1v14_0c, the corner with the lowest SNDR
+in the model bench, and runs 1024 codes (1920 at 50 Hz) at each point, from -60 to 0 dBFS at 1 kHz
+and from 50 Hz to 3.9 kHz at -1 dBFS. `doc/sndr_sweep.csv` holds every point and names the commit
+whose sources it ran. Every point of the run of commit d7d8a7d worked. At -1 dBFS and 1 kHz
+the 1024-code spectra read 64.11 dB at tt_1v20_27c and 64.13 dB at ss_1v14_0c. SNDR falls above
+2 kHz, as the first-order alignment correction takes its slope from the neighbouring codes: 61.24
+and 59.82 dB at 2 kHz, 47.19 and 45.70 dB at 3 kHz and 40.19 and 37.76 dB at 3.9 kHz. At 0 dBFS the
+peaks reach full scale and SNDR drops to 46.44 and 45.06 dB, with no OVER code.
+
+## Decoder
+
+The decoder keeps a frame tick every 32,000 clocks and closes each window on the first rising edge
+of mod after a tick. A tick that finds the previous tick still waiting for an edge is a time-out:
+its frame gives OVER with the code clamped by the level that mod held, and the open window is
+dropped. The window opened by the first edge after a time-out, in a later clock, is partial and
+also gives OVER, so every code without OVER spans a whole frame from edge to edge (design notes,
+"Window rules").
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 256 MHz |
+| rst_n | in | asynchronous assertion, synchronous release |
+| mod | in | modulator output, through a two-flop synchronizer |
+| code[12:0] | out | offset binary, 4096 at zero input |
+| valid | out | one clock wide with each code |
+| over | out | the frame timed out, or its window was partial |
+
+decoder_tb (`benches/decoder_tb.sv`) runs the RTL in Icarus against a reference in the testbench,
+which samples mod through two flops of its own and recounts N_high, N_total and D of every window
+and every code and OVER from the same edges. It compares them bit for bit and counts every unknown
+bit on code, valid and over after reset. Its 25 cases drive mod from the real-number model (+50%
+with 300 us at +110%) and from edge lists: steps between 99.5% and 0.5% duty, a stall at +110%
+between +50% waves, an edge on a tick with an older tick armed (after a time-out and with a window
+open), the first edge after a time-out from one period before a tick to one period after it,
+modulator periods of 128 and 142 clocks, reset asserted in the middle of a window, and four seeded
+random waves.
+
+decoder_flow (`flow/decoder_flow.py`) runs the stock OpenROAD flow on sg13g2_stdcell at 256 MHz
+with the kit's slow and fast Liberty as its two corners and a 5% derate in the SDC, then times the
+routed design at each corner with the flow's extracted parasitics (design notes, "Decoder flow").
+
 ## Layout
 
 The op-amp (3752.5 um2) and the comparator (887.2 um2), as `make layout` draws them with Magic
@@ -140,14 +218,19 @@ mirrored about the centre line under the a and b tracks.
     make test                     # what CI runs: the tests, the layout and every signoff configuration
     make sim CORNER=ss_1v14_0c    # channel, tone and start-up at one corner
     make mc SEED=7                # the 30 mismatch samples of the offset bench with another seed
+    make model CORNER=ss_1v14_0c  # block runs, fit and model at one corner (the model bench)
+    make sndr-sweep               # long model spectra over amplitude and frequency, into doc/sndr_sweep.csv
+    make flow                     # the decoder through the OpenROAD flow, in build/flow
     make layout                   # GDS of the drawn blocks under build/layout (never committed)
     make drc                      # signoff's DRC of each drawn block (also lvs and pex)
     make pictures                 # the layout pictures in doc/
+    make datasheet                # doc/datasheet.md and its curves, from the last signoff run (RUN=build/signoff)
 
 Each target makes the Python environment that it needs (`build/venv`) on first use, so these
-commands work in a fresh clone with nothing but the tools below installed. The targets `model`,
-`sndr-sweep` and `datasheet` stop with a message, because their parts are not built yet (see
-`signoff/pending`).
+commands work in a fresh clone with nothing but the tools below installed. `make model` leaves the
+fitted parameters in `build/model/CORNER/spec/model/CORNER/model.params`. `make datasheet` needs a
+whole run of every configuration (as `make test` leaves it) and the sweep's CSV, and stops with a
+message when a part is missing.
 
 ## Tools
 
@@ -155,15 +238,16 @@ commands work in a fresh clone with nothing but the tools below installed. The t
 |---|---|
 | signoff | the project's sign-off. `make test` runs `signoff run` on every configuration in `signoff/`: `cowrie.toml` (the specification's rows at its five corners, on the extracted core), `crossings.toml` (the project's own rows at three corners where transistors and passives are skewed apart), `cowrie_opamp.toml` and `cowrie_comparator.toml` (DRC, LVS, extraction and one row on each drawn block). Its last line decides: only SIGNOFF PASS is signed off, while SIGNOFF OPEN means that every failing item stands in `signoff/pending`. |
 | ngspice 45 with XSPICE | every bench, with the kit's PSP, r3_cmc and cap_cmim models |
-| Icarus Verilog | the decoder inside the transistor runs, through ngspice's d_cosim |
+| Icarus Verilog | the decoder inside the transistor runs, through ngspice's d_cosim; the real-number model with the decoder; the decoder's testbench |
+| Yosys and OpenROAD (OpenROAD-flow-scripts) | the decoder from RTL to a routed layout on sg13g2_stdcell (`flow/`), with Yosys reading SystemVerilog through its built-in read_slang |
 | Magic | draws the op-amp and the comparator from the kit's device generators (`layout/*.tcl`); signoff's LVS and extraction use it too |
 | KLayout (Python module) | adds the poly resistors' EXTBlock to the GDS (`layout/extblock.py`) and draws the layout pictures (`layout/picture.py`); signoff's DRC runs the kit's KLayout deck |
 | Netgen | signoff's LVS comparison |
-| Python 3 with numpy, scipy and pytest | the measurement package `cowrie_meas`, the benches' scripts and their tests |
+| Python 3 with numpy, scipy, matplotlib and pytest | the measurement package `cowrie_meas`, the benches' scripts, the model's fit, the datasheet and their tests |
 
 The first target that needs Python makes `build/venv` from the machine's `python3`, with numpy,
-scipy, pytest and klayout, and every recipe runs with that venv first on its path. `.ci/run`
-checks that the tools above are on the path and then calls `make test`.
+scipy, matplotlib, pytest and klayout, and every recipe runs with that venv first on its path.
+`.ci/run` checks that the tools above are on the path and then calls `make test`.
 
 ## Files
 
@@ -172,12 +256,14 @@ checks that the tools above are on the path and then calls `make test`.
 | `spice/` | one subcircuit a file: `cowrie_bias`, `cowrie_opamp`, `cowrie_comparator`, `cowrie_dac` (leaf cells), `cowrie_integrator`, `cowrie_modulator` |
 | `layout/` | Magic Tcl scripts of the drawn blocks, the EXTBlock step and the picture script |
 | `rtl/cowrie_decoder.sv` | the decoder |
-| `benches/` | ngspice decks, their scripts, the decoder's testbench monitor, the runner of segments and reruns, and the thermal noise source of the channel and tone runs (`thermal.py`) |
-| `cowrie_meas/` | duty cycle, frequency, INL, offset, sine fit, SNDR, loop margin and readers for ngspice and decoder output |
+| `model/` | the real-number model of the modulator (`cowrie_model.sv`), its testbench with the decoder (`cowrie_model_bench.sv`) and the SNDR sweep (`sweep.py`) |
+| `flow/` | the decoder's OpenROAD flow: configuration, constraints, per-corner timing and the script that runs it and reads its reports |
+| `benches/` | ngspice decks and their scripts, the model bench and its block decks (`model*.sp`, `model.py`), the decoder's testbench (`decoder_tb.sv`) and its monitor in the transistor runs, the runner of segments and reruns, and the thermal noise source of the channel and tone runs (`thermal.py`) |
+| `cowrie_meas/` | duty cycle, frequency, INL, offset, sine fit, spectrum and SNDR, loop margin and readers for ngspice and decoder output |
 | `signoff/` | the locked limits, the configurations, the headroom rows that `cowrie.toml` and `crossings.toml` both include (`headroom.rows.toml`), and the pending list |
-| `tests/` | pytest tests of `cowrie_meas` and the runner; `tests/faults/` holds the planted faults |
-| `tools/` | `clock_lock.py`: how often a steady input meets a clock-locked period, for an ideal modulator with and without the white noise floor |
-| `doc/` | design notes, the design review and the layout pictures |
+| `tests/` | pytest tests; `tests/cases/` holds test inputs that the project writes, and `tests/faults/` the planted faults |
+| `tools/` | `datasheet.py`, the generator of the datasheet; `clock_lock.py`, how often a steady input meets a clock-locked period, for an ideal modulator with and without the white noise floor |
+| `doc/` | the datasheet and its curves (generated), the SNDR sweep's CSV (generated), design notes, the design review and the layout pictures |
 
 ## CPU time
 
