@@ -19,7 +19,10 @@ aclock 0 clk clock_256m
 abridge [mod rst_n] [mod_logic rst_n_logic] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
-* the monitor around the decoder writes every code with its time to decoder_codes.txt
+* the monitor around the decoder writes every code with its time to decoder_codes.txt. ngspice
+* lowercases this string, quotes and all, so it names the executable in the run folder, where the
+* runner links it (benches/segments.py); a full path with a capital letter in it was not found,
+* and d_cosim then waited for ever with 0 s of CPU time.
 adecoder [clk rst_n_logic mod_logic] [idle] decoder
-.model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cowrie_decoder_monitor.vvp"]
+.model decoder d_cosim simulation="ivlng" sim_args=["cowrie_decoder_monitor.vvp"]
 + delay=100p queue_size=4096

@@ -4,6 +4,10 @@ import time
 from pathlib import Path
 
 DECODER = Path("benches/decoder.inc")
+# the decoder's executable, linked into each run folder whose deck names it (see benches/decoder.inc)
+MONITOR = Path("build/rtl/cowrie_decoder_monitor.vvp")
+# words that end a run at once: ngspice goes on without the decoder, or d_cosim waits for ever
+FATAL = ("Unable to open",)
 TROUBLE = ("Timestep too small", "simulation(s) aborted", "rror", "Unable to open", "mismatched XSPICE")
 FIRST = "method=gear"
 MAX_STEP = " 0 10n\n"
@@ -26,14 +30,11 @@ class SegmentError(RuntimeError):
 
 def compose(deck, replacements=None, transient=True):
     """A deck as ngspice runs it: the configuration's models and cells, the decoder's lines (if the
-    deck has them) placed in it with the project root filled in, and each replacement made exactly
-    once. A transient deck must hold the integration method and the maximum step that the retries
+    deck has them) placed in it, and each replacement made exactly once. A transient deck must hold the integration method and the maximum step that the retries
     change."""
     title, body = Path(deck).read_text().split("\n", 1)
     root = Path.cwd()
-    decoder = f".include {DECODER}\n"
-    # ngspice reads an included file as it is, so $ROOT is filled in here
-    body = body.replace(decoder, DECODER.read_text().replace("$ROOT", str(root)))
+    body = body.replace(f".include {DECODER}\n", DECODER.read_text())
     # the project's own includes from this copy of the project, whatever ngspice's search path
     body = "\n".join(
         f".include {root / line.split()[1]}" if line.startswith((".include benches/", ".include spice/")) else line
@@ -53,6 +54,13 @@ def compose(deck, replacements=None, transient=True):
 
 def _start(folder, text, niceness):
     folder.mkdir(parents=True, exist_ok=True)
+    if MONITOR.name in text:
+        target = MONITOR.resolve()
+        if not target.is_file():
+            raise SegmentError(f"{MONITOR} is not built (make build)")
+        link = folder / MONITOR.name
+        link.unlink(missing_ok=True)
+        link.symlink_to(target)
     (folder / "segment.sp").write_text(text)
     log = open(folder / "segment.log", "w")
     command = ["nice", "-n", str(niceness), "ngspice", "-b", "segment.sp"]
@@ -79,6 +87,11 @@ def run(segments, niceness=10, start=0):
         still = []
         for folder, text, attempt, log, process in running:
             if process.poll() is None:
+                if any(word in (folder / "segment.log").read_text(errors="replace") for word in FATAL):
+                    for *_, other in still + running:
+                        if other.poll() is None:
+                            other.kill()
+                    raise SegmentError(f"{folder.name} could not open a file; see its segment.log")
                 still.append((folder, text, attempt, log, process))
                 continue
             log.close()

@@ -537,6 +537,18 @@ A channel level at a clock-locked period
    alignment residual for an ideal modulator, whose edges meet the clock at random phases; the
    noiseless runs met fewer phases, and their figure followed the time points.
 
+The decoder's path in a clone with a capital letter
+   A clean-clone CI run of commit 61f87a2 in a temporary folder named with capitals
+   (``/tmp/tmp.fDV6NGCEFM``) hung: the tone's four segments sat for 59 minutes with 0 s of CPU time
+   each, and every channel segment stopped in every retry. ngspice lowercases the whole d_cosim
+   model line, the quoted path in sim_args with it, so Icarus was asked for
+   ``/tmp/tmp.fdv6ngcefm/.../cowrie_decoder_monitor.vvp``, found nothing ("Unable to open input
+   file"), and d_cosim then waited for ever on the co-simulator. Earlier clones had lowercase paths.
+   Fix: the deck names the executable in the run folder, where the runner links it under its
+   lowercase name, and the runner stops a segment at once when its log says that a file could not
+   be opened, instead of waiting for signoff's time-out. A 150 us deck of the decoder alone, run
+   from a folder named with capitals, then loaded the executable and wrote its windows.
+
 Decoder flow
 ------------
 

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from benches import segments
 from benches.segments import RETRIES, SegmentError, compose, run
 
 DECK = """title line
@@ -33,7 +34,7 @@ def test_compose_places_configuration_decoder_and_includes(deck):
     assert f".include {Path.cwd() / 'benches/sources.inc'}" in lines
     assert ".param level=0.12" in lines
     assert "benches/decoder.inc" not in text
-    assert f'sim_args=["{Path.cwd()}/build/rtl/cowrie_decoder_monitor.vvp"]' in text
+    assert 'sim_args=["cowrie_decoder_monitor.vvp"]' in text
     assert "$ROOT" not in text
 
 
@@ -79,7 +80,7 @@ def fake_ngspice(tmp_path, monkeypatch):
     return tmp_path
 
 
-def test_a_run_may_start_at_a_retry_and_go_on_from_there(deck, fake_ngspice):
+def test_a_run_may_start_at_a_retry_and_go_on_from_there(deck, fake_ngspice, monitor):
     folder = fake_ngspice / "segment_0"
     reruns = run([(folder, compose(deck))], start=1)
     first, second = (folder / "deck_0.sp").read_text(), (folder / "deck_1.sp").read_text()
@@ -89,7 +90,41 @@ def test_a_run_may_start_at_a_retry_and_go_on_from_there(deck, fake_ngspice):
     assert (folder / "segment_gear2n.log").exists() and not (folder / "deck_2.sp").exists()
 
 
-def test_a_run_from_the_start_takes_the_deck_as_written(deck, fake_ngspice):
+def test_a_run_from_the_start_takes_the_deck_as_written(deck, fake_ngspice, monitor):
     folder = fake_ngspice / "segment_0"
     assert run([(folder, compose(deck))]) == 0
     assert (folder / "deck_0.sp").read_text() == compose(deck)
+
+
+@pytest.fixture
+def monitor(tmp_path, monkeypatch):
+    path = tmp_path / "Build.RTL" / "cowrie_decoder_monitor.vvp"
+    path.parent.mkdir()
+    path.write_text("#! vvp\n")
+    monkeypatch.setattr(segments, "MONITOR", path)
+    return path
+
+
+def test_the_decoder_is_linked_into_a_run_folder_with_capitals(deck, fake_ngspice, monitor):
+    # ngspice lowercases the decoder's path, so the deck names it in the run folder
+    folder = fake_ngspice / "Clone.ABC" / "segment_0"
+    assert run([(folder, compose(deck))]) == 0
+    link = folder / "cowrie_decoder_monitor.vvp"
+    assert link.is_symlink() and link.resolve() == monitor
+
+
+def test_a_decoder_that_is_not_built_fails(deck, fake_ngspice, monitor):
+    monitor.unlink()
+    with pytest.raises(SegmentError, match="not built"):
+        run([(fake_ngspice / "segment_0", compose(deck))])
+
+
+def test_a_run_that_cannot_open_a_file_stops_at_once(deck, tmp_path, monkeypatch, monitor):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text('#!/bin/sh\necho "/tmp/x/decoder.vvp: Unable to open input file."\nexec sleep 60\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    with pytest.raises(SegmentError, match="could not open"):
+        run([(tmp_path / "segment_0", compose(deck))])
