@@ -563,7 +563,9 @@ flow extracts one set of parasitics, which both corners share. mod and rst_n cha
 and enter two-flop synchronizers, so each keeps a 1 ns bound to its synchronizer and no hold or
 removal check. The outputs have a fifth of the period outside.
 
-The first settings met at both corners. A run on two threads gave:
+The first settings met at both corners. The command bench decoder_flow in the CI run of commit
+7c1e95f gave the figures below (the run time is that of an earlier ``signoff sim`` on two threads,
+of the RTL before the window rules' last change):
 
 .. list-table::
    :header-rows: 1
@@ -572,23 +574,23 @@ The first settings met at both corners. A run on two threads gave:
    * - Figure
      - Value
    * - setup slack, slow and fast
-     - 0.337 ns and 0.856 ns
+     - 0.300 ns and 0.8525 ns
    * - hold slack, slow and fast
-     - 0.286 ns and 0.120 ns
+     - 0.2777 ns and 0.1164 ns
    * - detailed-route violations
      - 0
-   * - standard cells, without the 15,586 fill cells (the kit has no tap cells)
-     - 2,614
+   * - standard cells, without the 15,427 fill cells (the kit has no tap cells)
+     - 2,547
    * - standard-cell area, from the flow's final metrics
-     - 44,796 um2
+     - 44,857 um2
    * - die
-     - 353.6 um by 353.6 um, from a core utilization of 40%
-   * - power at 256 MHz, slow and fast
-     - 9.76 mW and 15.0 mW
+     - 352.3 um by 352.3 um, from a core utilization of 40%
+   * - power at 256 MHz, slow and fast, OpenSTA's default activity
+     - 10.1 mW and 15.5 mW
    * - run time (``signoff sim``)
      - 4 min 30 s, 448 CPU s
 
-The longest path at the slow corner runs from ``newer_duty[0]`` through twelve cells to
+In that earlier run the longest path at the slow corner ran from ``newer_duty[0]`` through twelve cells to
 ``falling[12]``, the 13-bit difference of the oldest and newest duty cycles that the sequencer takes
 in EVALUATE, and arrives 3.32 ns after its clock pin. Power comes from the flow's report_power with
 OpenSTA's default activity, because no simulation activity is read. Every input toggles 0.1 times a

@@ -299,6 +299,6 @@ def test_decoder_figures_only_where_the_flow_ran(tmp_path):
         decoder_figures(tmp_path)
     (folder / "command.log").write_text("cell_count = 1520\ncore_area_um2 = 12000.5\nsetup_slack_ns = 0.4\n")
     assert decoder_figures(tmp_path) == {"cell_count": "1520", "core_area_um2": "12000.5"}
-    (folder / "command.log").write_text("cell_count = 1520\npower_uw = high\n")
+    (folder / "command.log").write_text("cell_count = 1520\npower_fast_uw = high\n")
     with pytest.raises(DatasheetError, match="not a number"):
         decoder_figures(tmp_path)

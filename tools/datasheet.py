@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 from typing import NamedTuple
@@ -118,9 +119,27 @@ FIT_NAMES = {
     "fit_noise_nv": ("input-referred noise density", "nV/rtHz"),
 }
 DECODER_FIGURES = {
-    "cell_count": ("standard cells", ""),
-    "core_area_um2": ("core area", "um2"),
-    "power_uw": ("power", "uW"),
+    "setup_slack_slow_ns": ("setup slack at the slow corner, 5% derate", "ns"),
+    "setup_slack_fast_ns": ("setup slack at the fast corner, 5% derate", "ns"),
+    "hold_slack_slow_ns": ("hold slack at the slow corner, 5% derate", "ns"),
+    "hold_slack_fast_ns": ("hold slack at the fast corner, 5% derate", "ns"),
+    "route_violations": ("detailed-route violations", ""),
+    "cell_count": ("standard cells, without fill", ""),
+    "fill_cell_count": ("fill cells", ""),
+    "core_area_um2": ("standard-cell area", "um2"),
+    "die_width_um": ("die width (square)", "um"),
+    "power_slow_uw": ("power at 256 MHz, slow corner", "uW"),
+    "power_fast_uw": ("power at 256 MHz, fast corner", "uW"),
+}
+DECODER_CORNERS = ("The flow's two corners are the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) "
+                   "Liberty. Power is the flow's own report_power with OpenSTA's default activity, as no "
+                   "simulation activity is read: every input toggles 0.1 times a clock period at a duty of "
+                   "0.5, the clock twice, and the registers and gates pass activity on from their inputs. It "
+                   "is an estimate of the digital supply, which the specification's power row does not count.")
+# rows of benches without a process corner, where signoff names the first corner of the configuration
+NO_CORNER = {
+    "RTL in Icarus": "no process corner",
+    "routed layout (OpenROAD)": "worse of the slow and fast Liberty corners",
 }
 PICTURES = ["cowrie_opamp_layout.png", "cowrie_comparator_layout.png"]
 DECODER_PICTURE = "cowrie_decoder_layout.png"
@@ -401,7 +420,8 @@ def _result(folder, config, row, entry, values, pending):
     status = entry["word"] + " (stretch)" * entry["stretch"]
     reason = pending_reason(pending, config, row["name"])
     return RowResult(row["name"], entry["label"], _limit(entry["limit"], unit), _quantity(entry["worst"], unit) if measured else "",
-                     entry["where"], _quantity(spread, unit) if spread else "", source.label, status, reason or "")
+                     NO_CORNER.get(source.label, entry["where"]) if measured else entry["where"], _quantity(spread, unit) if spread else "", source.label,
+                     status, reason or "")
 
 
 def _absent(config, row, pending):
@@ -627,7 +647,7 @@ def _save(figure, path):
 
 def plot_duty(curves, title, path):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6.4), sharex=True)
-    top.set_title(title, fontsize=9)
+    top.set_title(textwrap.fill(title, 80), fontsize=9)
     for config, corner, levels, duties in curves:
         millivolts = levels * 1e3
         style = "--" if config != "cowrie" else "-"
@@ -645,7 +665,7 @@ def plot_duty(curves, title, path):
 
 def plot_sweep(points, vary, title, path):
     figure, axes = plt.subplots(figsize=(7, 4))
-    axes.set_title(title, fontsize=9)
+    axes.set_title(textwrap.fill(title, 80), fontsize=9)
     corners = list(dict.fromkeys(point.corner for point in points))
     floor = min([point.sndr_db for point in points if point.sndr_db is not None] + [0.0]) - 5
     over_label = "OVER in the record"
@@ -675,7 +695,7 @@ def plot_spectrum(codes, title, path):
     bins, power = spectrum(codes, SAMPLE_RATE)
     dbfs = 10 * np.log10(np.maximum(power, 1e-30) / sine_peak_power(codes.size, CODE_FULL_SCALE))
     figure, axes = plt.subplots(figsize=(7, 4))
-    axes.set_title(title, fontsize=9)
+    axes.set_title(textwrap.fill(title, 80), fontsize=9)
     axes.plot(bins, dbfs, lw=1)
     axes.axvspan(0, BAND[0], color="grey", alpha=0.2)
     axes.set_xlim(0, SAMPLE_RATE / 2)
@@ -816,7 +836,9 @@ def extra_section(data):
     if logs:
         found = {name for figures in logs.values() for name in figures if name.startswith("fit_")}
         names = list(FIT_NAMES) + sorted(found - set(FIT_NAMES))
-        lines += ["The model bench fits these parameters at each corner from block runs of the extracted core.", ""]
+        lines += ["The model bench fits these parameters at each corner from block runs of the extracted core. "
+                  "Those runs hold no mismatch, so the offset is that of a symmetric core; the offset row's 30 "
+                  "mismatch samples give its spread.", ""]
         lines += _table(["parameter", "unit", *logs],
                         [[*FIT_NAMES.get(name, (name, "")), *[logs[corner].get(name, "not printed") for corner in logs]]
                          for name in names]) + [""]
@@ -830,7 +852,7 @@ def extra_section(data):
         lines += ["The decoder's flow (decoder_flow) is not in this run, so its cell count, core area and power "
                   "are not given." + (f" It is pending: {reason}." if reason else ""), ""]
     else:
-        lines += ["From the decoder's routed layout (OpenROAD) in this run.", ""]
+        lines += ["From the decoder's routed layout (OpenROAD) in this run. " + DECODER_CORNERS, ""]
         lines += _table(["figure", "value"], [[text, f"{figures[name]} {unit}".strip() if name in figures else
                                                "not printed in this run"] for name, (text, unit) in DECODER_FIGURES.items()]) + [""]
     return lines

@@ -35,10 +35,10 @@ VINN ---[R]----+ sum     |->| opamp, C  |----------->| comparator |------>| deco
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 769eb0f on 2026-12-22,
-with an empty HOME. Every configuration ended SIGNOFF PASS except `cowrie.toml`, which ended
-SIGNOFF OPEN: every row that it failed stands in `signoff/pending`, and all of them wait for the
-model, the decoder's bench and its flow. No run stopped, so no run was rerun.
+Every figure below comes from one `.ci/run` on a clean clone of commit 7c1e95f on 2026-12-22,
+with an empty HOME, in a folder whose name has capital letters. Every configuration ended SIGNOFF
+PASS, and `signoff/pending` is empty. No run stopped, so no run was rerun (186 runner calls printed
+reruns = 0). The datasheet (`doc/datasheet.md`) is generated from the same run.
 
 The channel and tone runs carry the circuit's white input-referred noise, as silicon does and a
 transient run's devices do not: a seeded source of the lowest input-referred density that a
@@ -67,7 +67,24 @@ Rows of the specification (`signoff/cowrie.toml`, five corners):
 | start-up bias | at least 0.5 uA | 3.686 uA | ss_1v14_0c | 3.19 uA | extracted core |
 | channel code INL | at most 0.2% FS | 0.0435% | tt_1v20_27c | 0.1565% | extracted core, with the noise floor |
 | tone SINAD, 1 kHz at -1 dBFS, 20 codes | at least 58 dB | 61.25 dB | tt_1v20_27c | 3.25 dB | extracted core, with the noise floor |
-| SNDR, model agreement, decoder bench and flow | | | | | not built yet (`signoff/pending`) |
+| SNDR, 1 kHz at -1 dBFS, 256 codes | at least 58 dB (stretch 64) | 63.42 dB | ss_1v14_0c | 5.42 dB | model fitted to the extracted core |
+| model against transistors, duty at -50% | at most 0.25% FS | 0.0252% | ff_1v26_85c | 0.225% | model against the extracted core |
+| model against transistors, duty at zero | at most 0.25% FS | 0.019% | ss_1v14_85c | 0.231% | model against the extracted core |
+| model against transistors, duty at +50% | at most 0.25% FS | 0.0516% | ff_1v26_85c | 0.198% | model against the extracted core |
+| decoder bench failures | at most 0 | 0 | no process corner | | RTL in Icarus |
+| decoder unknown outputs after reset | at most 0 | 0 | no process corner | | RTL in Icarus |
+| decoder setup slack at 256 MHz, 5% derate | at least 0 ns | 0.3 ns | slow Liberty | 0.3 ns | routed decoder (OpenROAD) |
+| decoder hold slack, 5% derate | at least 0 ns | 0.1164 ns | fast Liberty | 0.1164 ns | routed decoder (OpenROAD) |
+| decoder detailed-route violations | at most 0 | 0 | | | routed decoder (OpenROAD) |
+
+The SNDR row read 64.93 dB at tt_1v20_27c, 63.42 dB at ss_1v14_0c, 65.14 dB at ss_1v14_85c,
+64.19 dB at ff_1v26_0c and 64.68 dB at ff_1v26_85c, so the 64 dB stretch row is missed at
+ss_1v14_0c only. The model's limit cycle runs 2.3% to 3.9% faster than the transistors' (2.1559
+against 2.0886 MHz at tt_1v20_27c, 3.0176 against 2.9042 MHz at ff_1v26_85c), a figure without a
+row. The routed decoder has 2547 standard cells (44,857 um2 without fill) on a die of 352.3 um
+square, and the flow's power report gives 10.1 mW at the slow and 15.5 mW at the fast Liberty
+corner at 256 MHz, with OpenSTA's default activity (every input toggling 0.1 times a clock), an
+estimate of the digital supply, which the specification's power row does not count.
 
 The channel row read 0.0435% at tt_1v20_27c, 0.0108% at ss_1v14_0c, 0.0185% at ss_1v14_85c,
 0.0062% at ff_1v26_0c and 0.0239% at ff_1v26_85c. A steady input that lands on a clock-locked
@@ -114,11 +131,15 @@ span 163.62 to 179.56 mV at ss_1v14_0c and 218.69 to 232.67 mV at ff_1v26_85c. A
 ff_1v26_0c, 782.6 to 909.1 mV over the corners), and the recovery takes 1.531 us at ff_1v26_85c
 to 3.41 us at ss_1v14_0c.
 
-DRC and LVS are clean for both drawn blocks. The three planted faults were caught: two swapped
+DRC and LVS are clean for both drawn blocks. The four planted faults were caught: two swapped
 gate fingers of the op-amp's input pair by LVS (16 PMOS in the layout against 14), the Miller
 capacitor without its nulling resistor by the differential phase margin (22.91 degrees at
-ff_1v26_85c, every corner outside), and the halved integrating capacitor by the limit-cycle row
-(4.528 MHz at ff_1v26_85c, 2 of 5 corners outside).
+ff_1v26_85c, every corner outside), the halved integrating capacitor by the limit-cycle row
+(4.528 MHz at ff_1v26_85c, 2 of 5 corners outside), and a decoder frame counter that wraps at
+32,001 by the decoder bench (239 failures). The halved capacitor moves the model's figures too
+(design notes, "Real-number model"): in a `signoff sim` of the model bench at tt_1v20_27c with the
+fault applied (commit bc175da, not a CI run) the fit read C = 0.6244 pF and the model's limit
+cycle 3.5845 MHz against the transistors' 3.357 MHz.
 
 Schematic and extracted figures of the limit cycle and both margins stand side by side in the
 design notes ("Schematic and extracted, side by side").
@@ -267,16 +288,14 @@ scipy, matplotlib, pytest and klayout, and every recipe runs with that venv firs
 
 ## CPU time
 
-The CI run quoted above (commit 769eb0f, a clean clone, eight cores) took 2,846 s of wall time
-(47 minutes) inside `.ci/run`, and 20,963 s of user and 300 s of system CPU time, as `times`
+The CI run quoted above (commit 7c1e95f, a clean clone, eight cores) took 2,952 s of wall time
+(49 minutes) inside `.ci/run`, and 21,576 s of user and 316 s of system CPU time, as `times`
 reports them for everything that `.ci/run` waited for. That is within the 90 minutes of the
-budget. The run before the comparator was resized (commit 33d802f) took 3,996 s and 25,836 s of
-user CPU time with fewer rows; the new rows (the limit cycle's 120 mismatch samples of 9 us, the
-headroom, comparator tail and over-range runs, the hysteresis samples) were added in the same
-change as the comparator, and what each part of the difference costs was not measured.
-A second run on a clean clone of commit 91371e1, whose configurations take the headroom rows
-from one shared file, read every figure the same and took 2,773 s of wall time and 19,938 s of
-user and 284 s of system CPU time.
+budget. The model bench, the decoder's bench and its flow added to the run of commit 769eb0f
+(2,846 s of wall time and 20,963 s of user CPU time); the decoder's flow took 4 min 30 s and
+448 CPU s in a `signoff sim` on two threads, and what the rest of the difference costs was not
+measured. The run before the comparator was resized (commit 33d802f) took 3,996 s and 25,836 s of
+user CPU time with fewer rows.
 
 The decoder runs inside the transistor runs, so its cost was measured before the long benches
 were written (commit 10dc036, schematic core, while a CI run loaded all eight cores): a 20 us slice
