@@ -79,7 +79,7 @@ Rows of the specification (`signoff/cowrie.toml`, five corners):
 
 The SNDR row read 64.93 dB at tt_1v20_27c, 63.42 dB at ss_1v14_0c, 65.14 dB at ss_1v14_85c,
 64.19 dB at ff_1v26_0c and 64.68 dB at ff_1v26_85c, so the 64 dB stretch row is missed at
-ss_1v14_0c only. The model's limit cycle runs 2.3% to 3.9% faster than the transistors' (2.1559
+ss_1v14_0c only. The model's limit cycle runs 2.8% to 3.9% faster than the transistors' (2.1559
 against 2.0886 MHz at tt_1v20_27c, 3.0176 against 2.9042 MHz at ff_1v26_85c), a figure without a
 row. The routed decoder has 2547 standard cells (44,857 um2 without fill) on a die of 352.3 um
 square, and the flow's power report gives 10.1 mW at the slow and 15.5 mW at the fast Liberty
