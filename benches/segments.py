@@ -8,7 +8,7 @@ DECODER = Path("benches/decoder.inc")
 MONITOR = Path("build/rtl/cowrie_decoder_monitor.vvp")
 # words that end a run at once: ngspice goes on without the decoder, or d_cosim waits for ever
 FATAL = ("Unable to open",)
-TROUBLE = ("Timestep too small", "simulation(s) aborted", "rror", "Unable to open", "mismatched XSPICE")
+TROUBLE = ("Timestep too small", "simulation(s) aborted", "rror", "mismatched XSPICE", *FATAL)
 FIRST = "method=gear"
 MAX_STEP = " 0 10n\n"
 
@@ -30,8 +30,8 @@ class SegmentError(RuntimeError):
 
 def compose(deck, replacements=None, transient=True):
     """A deck as ngspice runs it: the configuration's models and cells, the decoder's lines (if the
-    deck has them) placed in it, and each replacement made exactly once. A transient deck must hold the integration method and the maximum step that the retries
-    change."""
+    deck has them) placed in it, and each replacement made exactly once. A transient deck must hold
+    the integration method and the maximum step that the retries change."""
     title, body = Path(deck).read_text().split("\n", 1)
     root = Path.cwd()
     body = body.replace(f".include {DECODER}\n", DECODER.read_text())
@@ -67,6 +67,14 @@ def _start(folder, text, niceness):
     return log, subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
+def _stop(runs):
+    for folder, text, attempt, log, process in runs:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        log.close()
+
+
 def _failed(folder, process):
     text = (folder / "segment.log").read_text()
     return process.returncode != 0 or any(word in text for word in TROUBLE)
@@ -88,9 +96,7 @@ def run(segments, niceness=10, start=0):
         for folder, text, attempt, log, process in running:
             if process.poll() is None:
                 if any(word in (folder / "segment.log").read_text(errors="replace") for word in FATAL):
-                    for *_, other in still + running:
-                        if other.poll() is None:
-                            other.kill()
+                    _stop(still + running)
                     raise SegmentError(f"{folder.name} could not open a file; see its segment.log")
                 still.append((folder, text, attempt, log, process))
                 continue
@@ -100,9 +106,7 @@ def run(segments, niceness=10, start=0):
             name = "gear" if attempt == 0 else RETRIES[attempt - 1][0]
             (folder / "segment.log").rename(folder / f"segment_{name}.log")
             if attempt == len(RETRIES):
-                for *_, other in still + running:
-                    if other.poll() is None:
-                        other.kill()
+                _stop(still + running)
                 raise SegmentError(f"{folder.name} stopped in every retry; see its segment_*.log")
             rerun = RETRIES[attempt][1](text)
             still.append((folder, text, attempt + 1, *_start(folder, rerun, niceness)))

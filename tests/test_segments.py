@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import pytest
@@ -61,22 +60,16 @@ def test_reruns_take_other_time_points(deck):
 
 
 @pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
+def fake_ngspice(tmp_path, ngspice_on_path):
     """An ngspice on the path that keeps each deck it is given, and stops with "timestep too
     small" on a deck with Gear and a 2 ns step."""
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    script = bin_dir / "ngspice"
-    script.write_text(
-        "#!/bin/sh\n"
+    ngspice_on_path(
         'n=$(ls deck_*.sp 2>/dev/null | wc -l)\n'
         'cp "$2" "deck_$n.sp"\n'
         'if grep -q "method=gear" "$2" && grep -q " 0 2n" "$2"; then\n'
         '    echo "doAnalyses: TRAN:  Timestep too small; time = 1e-05"\n'
         "fi\n"
     )
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
     return tmp_path
 
 
@@ -119,12 +112,7 @@ def test_a_decoder_that_is_not_built_fails(deck, fake_ngspice, monitor):
         run([(fake_ngspice / "segment_0", compose(deck))])
 
 
-def test_a_run_that_cannot_open_a_file_stops_at_once(deck, tmp_path, monkeypatch, monitor):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    script = bin_dir / "ngspice"
-    script.write_text('#!/bin/sh\necho "/tmp/x/decoder.vvp: Unable to open input file."\nexec sleep 60\n')
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+def test_a_run_that_cannot_open_a_file_stops_at_once(deck, tmp_path, ngspice_on_path, monitor):
+    ngspice_on_path('echo "/tmp/x/decoder.vvp: Unable to open input file."\nexec sleep 60\n')
     with pytest.raises(SegmentError, match="could not open"):
         run([(tmp_path / "segment_0", compose(deck))])

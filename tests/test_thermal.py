@@ -1,5 +1,3 @@
-import os
-
 import numpy as np
 import pytest
 
@@ -58,7 +56,7 @@ def test_length_reads_the_one_tran_line(tmp_path):
 
 
 @pytest.fixture
-def noise_run(tmp_path, monkeypatch):
+def noise_run(tmp_path, monkeypatch, ngspice_on_path):
     """The noise deck in a project copy, and an ngspice on the path that writes the spectrum that
     the test puts in SPECTRUM."""
     monkeypatch.chdir(tmp_path)
@@ -67,12 +65,7 @@ def noise_run(tmp_path, monkeypatch):
     (tmp_path / "benches/decoder.inc").write_text("")
     monkeypatch.setenv("SIGNOFF_HEADER", "/signoff/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/signoff/cells.spice")
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    script = bin_dir / "ngspice"
-    script.write_text('#!/bin/sh\ncp "$2" ran.sp\nif [ -f "$SPECTRUM" ]; then cp "$SPECTRUM" floor.txt; fi\n')
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    ngspice_on_path('cp "$2" ran.sp\nif [ -f "$SPECTRUM" ]; then cp "$SPECTRUM" floor.txt; fi\n')
     return tmp_path
 
 

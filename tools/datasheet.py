@@ -419,9 +419,9 @@ def _result(folder, config, row, entry, values, pending):
     spread = f"{entry['least']} to {entry['greatest']}" if measured and entry["least"] != entry["greatest"] else ""
     status = entry["word"] + " (stretch)" * entry["stretch"]
     reason = pending_reason(pending, config, row["name"])
+    where = NO_CORNER.get(source.label, entry["where"]) if measured else entry["where"]
     return RowResult(row["name"], entry["label"], _limit(entry["limit"], unit), _quantity(entry["worst"], unit) if measured else "",
-                     NO_CORNER.get(source.label, entry["where"]) if measured else entry["where"], _quantity(spread, unit) if spread else "", source.label,
-                     status, reason or "")
+                     where, _quantity(spread, unit) if spread else "", source.label, status, reason or "")
 
 
 def _absent(config, row, pending):
