@@ -292,9 +292,10 @@ The CI run quoted above (commit 7c1e95f, a clean clone, eight cores) took 2,952 
 (49 minutes) inside `.ci/run`, and 21,576 s of user and 316 s of system CPU time, as `times`
 reports them for everything that `.ci/run` waited for. That is within the 90 minutes of the
 budget. The model bench, the decoder's bench and its flow added to the run of commit 769eb0f
-(2,846 s of wall time and 20,963 s of user CPU time); the decoder's flow took 4 min 30 s and
-448 CPU s in a `signoff sim` on two threads, and what the rest of the difference costs was not
-measured. The run before the comparator was resized (commit 33d802f) took 3,996 s and 25,836 s of
+(2,846 s of wall time and 20,963 s of user CPU time). In the run of 7c1e95f, with every core
+loaded, the decoder's flow ran for 322 s, decoder_tb for 60 s and the model bench for 95 to 129 s
+a corner, as the times of their run folders' first and last files give them; their CPU time was
+not measured. The run before the comparator was resized (commit 33d802f) took 3,996 s and 25,836 s of
 user CPU time with fewer rows.
 
 The decoder runs inside the transistor runs, so its cost was measured before the long benches
