@@ -295,7 +295,10 @@ budget. The model bench, the decoder's bench and its flow added to the run of co
 (2,846 s of wall time and 20,963 s of user CPU time). In the run of 7c1e95f, with every core
 loaded, the decoder's flow ran for 322 s, decoder_tb for 60 s and the model bench for 95 to 129 s
 a corner, as the times of their run folders' first and last files give them; their CPU time was
-not measured. The run before the comparator was resized (commit 33d802f) took 3,996 s and 25,836 s of
+not measured.
+A second run on a clean clone of commit 1771d80, whose changes after 7c1e95f are the datasheet,
+its generator, tests and documents, printed the same text for every item of every configuration
+and took 3,129 s of wall time and 22,768 s of user and 337 s of system CPU time. The run before the comparator was resized (commit 33d802f) took 3,996 s and 25,836 s of
 user CPU time with fewer rows.
 
 The decoder runs inside the transistor runs, so its cost was measured before the long benches
