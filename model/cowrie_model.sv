@@ -5,7 +5,7 @@
 // next edge of mod; the 256 MHz clock belongs to the decoder alone.
 //
 //   C dx/dt = (u(t) + offset + noise) / ri - i_feedback(mod) - k C x
-//   u(t)    = full_scale (level(t) + amplitude sin(2 pi f t + phase))
+//   u(t)    = full_scale (level(t) + amplitude sin(2 pi f t + phase)) + w(t)
 //   k       = (1/ri + 1/rf) / (a0 C)                      leak of a finite-gain integrator
 //   mod rises once x has risen through centre + h/2, and falls once x has fallen through
 //   centre - h/2, each a loop delay later (comparator and DAC, plus 1/(2 pi gbw) of the op-amp)
@@ -13,7 +13,8 @@
 // x is the differential integrator output as the comparator reads it (outn - outp). While mod is
 // low the DAC feeds +(vrefp - vrefn)/rf_low into the summing nodes, and while it is high
 // -(vrefp - vrefn)/rf_high, so the duty cycle is (1 + u/full_scale)/2 with full scale
-// (vrefp - vrefn) ri/rf.
+// (vrefp - vrefn) ri/rf. w(t) is a recorded waveform in volts, linear between its points, which
+// holds its first value before the first point and its last value after the last.
 
 module cowrie_model (
     output logic mod
@@ -31,7 +32,12 @@ module cowrie_model (
     // stimulus, in fractions of the nominal 300 mV full scale
     real step_time[$], step_level[$];
     real amplitude, frequency, phase;
+    real wave_time[$], wave_value[$];
     integer seed;
+
+    // the waveform's piece in use: w(t) = piece_value + piece_slope (t - piece_start) until piece_end
+    real piece_start, piece_value, piece_slope, piece_end;
+    integer piece_index;
 
     // derived
     real leak, input_gain, loop_delay, noise_rate;
@@ -48,29 +54,91 @@ module cowrie_model (
             if (step_time[i] > t && step_time[i] < next_step) next_step = step_time[i];
     endfunction
 
+    // the piece of the waveform that holds t; t moves forward, so the search starts at the last one
+    task automatic select_piece(input real t);
+        integer last;
+        last = wave_time.size() - 1;
+        if (last < 0) begin
+            piece_start = t;
+            piece_value = 0.0;
+            piece_slope = 0.0;
+            piece_end   = 1e9;
+            return;
+        end
+        while (piece_index > 0 && t < wave_time[piece_index]) piece_index = piece_index - 1;
+        while (piece_index < last && t >= wave_time[piece_index + 1]) piece_index = piece_index + 1;
+        if (t < wave_time[0]) begin
+            piece_start = t;
+            piece_value = wave_value[0];
+            piece_slope = 0.0;
+            piece_end   = wave_time[0];
+        end else if (piece_index == last) begin
+            piece_start = t;
+            piece_value = wave_value[last];
+            piece_slope = 0.0;
+            piece_end   = 1e9;
+        end else begin
+            piece_start = wave_time[piece_index];
+            piece_value = wave_value[piece_index];
+            piece_slope = (wave_value[piece_index + 1] - wave_value[piece_index])
+                          / (wave_time[piece_index + 1] - wave_time[piece_index]);
+            piece_end   = wave_time[piece_index + 1];
+        end
+    endtask
+
+    function automatic real wave_at(input real t);
+        wave_at = piece_value + piece_slope * (t - piece_start);
+    endfunction
+
+    // response of the leaky integrator from zero to an input a + b t over a time tau:
+    // a phi1 + b phi2, phi1 = (1 - exp(-k tau)) / k, phi2 = (tau - phi1) / k; a series where k tau is
+    // small, because the closed forms cancel there
+    function automatic real phi1(input real tau);
+        real z;
+        z = leak * tau;
+        if (z < 1e-2) phi1 = tau * (1.0 - z / 2.0 + z * z / 6.0 - z * z * z / 24.0 + z * z * z * z / 120.0);
+        else          phi1 = (1.0 - $exp(-z)) / leak;
+    endfunction
+
+    function automatic real phi2(input real tau);
+        real z;
+        z = leak * tau;
+        if (z < 1e-2) phi2 = tau * tau * (0.5 - z / 6.0 + z * z / 24.0 - z * z * z / 120.0 + z * z * z * z / 720.0);
+        else          phi2 = (tau - phi1(tau)) / leak;
+    endfunction
+
     function automatic real feedback(input logic high);
         feedback = high ? -vref / (rf_high * capacitance) : vref / (rf_low * capacitance);
     endfunction
 
-    // forced response under a constant level and the tone, and its slope
-    function automatic real forced(input real t, input real level, input logic high);
-        real angle, constant_part, tone_part;
-        angle         = 2.0 * PI * frequency * t + phase;
-        constant_part = (input_gain * (NOMINAL_FULL_SCALE * level + offset) + feedback(high)) / leak;
-        tone_part     = input_gain * NOMINAL_FULL_SCALE * amplitude
-                        * (leak * $sin(angle) - 2.0 * PI * frequency * $cos(angle))
-                        / (leak * leak + 4.0 * PI * PI * frequency * frequency);
-        forced = constant_part + tone_part;
+    // forced response to a constant level, and to the tone
+    function automatic real constant_response(input real level, input logic high);
+        constant_response = (input_gain * (NOMINAL_FULL_SCALE * level + offset) + feedback(high)) / leak;
     endfunction
 
+    function automatic real tone_response(input real t);
+        real angle;
+        angle         = 2.0 * PI * frequency * t + phase;
+        tone_response = input_gain * NOMINAL_FULL_SCALE * amplitude
+                        * (leak * $sin(angle) - 2.0 * PI * frequency * $cos(angle))
+                        / (leak * leak + 4.0 * PI * PI * frequency * frequency);
+    endfunction
+
+    // The constant response is (vref / rf C) / k, of the order of 1e2 V for the kit's op-amp and
+    // far more for a near-ideal one, so the state is written as x0 plus its change. The form
+    // x = F(t) + (x0 - F(t0)) exp(-k tau) lost the change to rounding over short steps, which
+    // made a 5 ns sampled input drift by 0.13 ns over 70 us.
     function automatic real state_at(input real t, input real t0, input real x0, input real level,
                                      input logic high);
-        state_at = forced(t, level, high) + (x0 - forced(t0, level, high)) * $exp(-leak * (t - t0));
+        state_at = x0 + tone_response(t) - tone_response(t0)
+                   - (x0 - constant_response(level, high) - tone_response(t0)) * leak * phi1(t - t0)
+                   + input_gain * (wave_at(t0) * phi1(t - t0) + piece_slope * phi2(t - t0));
     endfunction
 
     function automatic real slope_at(input real t, input real x, input real level, input logic high);
         real u;
-        u        = NOMINAL_FULL_SCALE * (level + amplitude * $sin(2.0 * PI * frequency * t + phase)) + offset;
+        u        = NOMINAL_FULL_SCALE * (level + amplitude * $sin(2.0 * PI * frequency * t + phase)) + offset
+                   + wave_at(t);
         slope_at = input_gain * u + feedback(high) - leak * x;
     endfunction
 
@@ -126,6 +194,22 @@ module cowrie_model (
         crossing = t;
     endtask
 
+    // the state at t1 from x0 at t0 with mod held, across the waveform's points and the level steps
+    task automatic advance(input real t0, input real x0, input real t1, input logic high, output real x1);
+        real from, to;
+        from = t0;
+        x1   = x0;
+        while (from < t1) begin
+            select_piece(from);
+            to = next_step(from);
+            if (to > piece_end) to = piece_end;
+            if (to > t1) to = t1;
+            if (to <= from) $fatal(1, "cowrie_model: no progress at %g s", from);
+            x1   = state_at(to, from, x1, level_at(from), high);
+            from = to;
+        end
+    endtask
+
     function automatic real gaussian();
         real first, second;
         first    = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
@@ -170,10 +254,33 @@ module cowrie_model (
             $fatal(1, "cowrie_model: a parameter is missing or out of range in %s", path);
     endtask
 
+    task automatic read_waveform(input string path);
+        integer file, count;
+        logic [8*256-1:0] line;
+        logic [8*32-1:0] first_word;
+        real time_s, value;
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "cowrie_model: cannot open waveform %0s", path);
+        while ($fgets(line, file)) begin
+            first_word = "";
+            count = $sscanf(line, "%s", first_word);
+            if (count <= 0 || first_word == "#") continue;
+            if ($sscanf(line, "%f %f", time_s, value) != 2)
+                $fatal(1, "cowrie_model: a waveform line needs a time and a value in %0s", path);
+            if (wave_time.size() > 0 && time_s <= wave_time[wave_time.size() - 1])
+                $fatal(1, "cowrie_model: waveform times do not increase at %g s in %0s", time_s, path);
+            wave_time.push_back(time_s);
+            wave_value.push_back(value);
+        end
+        $fclose(file);
+        if (wave_time.size() == 0) $fatal(1, "cowrie_model: no points in waveform %0s", path);
+    endtask
+
     task automatic read_stimulus(input string path);
         integer file, count;
         logic [8*16-1:0] kind;
         logic [8*256-1:0] rest;
+        logic [8*1024-1:0] wave_path;
         real first, second, third;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "cowrie_model: cannot open stimulus %s", path);
@@ -196,6 +303,12 @@ module cowrie_model (
                 amplitude = first;
                 frequency = second;
                 phase     = third * PI / 180.0;
+            end else if (kind == "waveform") begin
+                if (wave_time.size() > 0)
+                    $fatal(1, "cowrie_model: a second waveform line in %s", path);
+                if ($fscanf(file, "%s\n", wave_path) != 1)
+                    $fatal(1, "cowrie_model: a waveform line needs a file in %s", path);
+                read_waveform(wave_path);
             end else begin
                 $fatal(1, "cowrie_model: unknown stimulus %0s in %s", kind, path);
             end
@@ -225,13 +338,16 @@ module cowrie_model (
 
         t            = 0.0;
         x            = centre;
+        piece_index  = 0;
         t_last_cross = 0.0;
 
         forever begin
             // a stalled modulator still lets simulation time pass, a horizon at a time
             level = level_at(t);
+            select_piece(t);
             t_end = next_step(t);
             if (t_end > t + HORIZON) t_end = t + HORIZON;
+            if (t_end > piece_end) t_end = piece_end;
             find_crossing(t, x, t_end, level, mod, mod ? centre - 0.5 * hysteresis : centre + 0.5 * hysteresis,
                           t_cross, found);
             if (!found) begin
@@ -252,8 +368,7 @@ module cowrie_model (
 
             // the feedback turns a loop delay after the crossing
             t_switch = t_cross + loop_delay;
-            x_switch = state_at(t_switch, t_cross,
-                                mod ? centre - 0.5 * hysteresis : centre + 0.5 * hysteresis, level, mod);
+            advance(t_cross, mod ? centre - 0.5 * hysteresis : centre + 0.5 * hysteresis, t_switch, mod, x_switch);
             #((t_switch * 1e9) - $realtime);
             mod = ~mod;
             t   = t_switch;

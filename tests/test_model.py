@@ -98,3 +98,84 @@ def test_figures_missing_or_twice_fails():
         figures("ri_ohm = 1\nri_ohm = 2\n", ["ri_ohm"], "deck")
     with pytest.raises(FitError):
         figures("ri_ohm = $&ri\n", ["ri_ohm"], "deck")
+
+
+def write_waveform(folder, time, value, name="input.txt"):
+    np.savetxt(folder / name, np.column_stack([time, value]), fmt="%.12e")
+    return name
+
+
+def test_waveform_level_sets_duty(executable, tmp_path):
+    # a constant waveform of 90 mV is 30% of full scale
+    name = write_waveform(tmp_path, [0.0, 1e-3], [0.09, 0.09])
+    _, edges = simulate(executable, tmp_path, IDEAL, f"level 0 0\nwaveform {name}\n")
+    duty, _ = duty_and_frequency(edges)
+    assert duty == pytest.approx(0.65, abs=1e-5)
+
+
+def test_waveform_holds_its_ends(executable, tmp_path):
+    # -60 mV held before the first point at 20 us, and +120 mV after the last at 21 us
+    name = write_waveform(tmp_path, [20e-6, 21e-6], [-0.06, 0.12])
+    _, edges = simulate(executable, tmp_path, IDEAL, f"waveform {name}\n", stop=60e-6)
+    time, level = edges[:, 0] * 1e-9, edges[:, 1]
+    rising, falling = time[level == 1], time[level == 0]
+    before = duty_frequency(rising[rising < 19e-6], falling[falling < 19e-6], start=5e-6, min_periods=5)[0]
+    after = duty_frequency(rising, falling, start=30e-6, min_periods=10)[0]
+    assert before == pytest.approx(0.4, abs=1e-5)
+    assert after == pytest.approx(0.7, abs=1e-5)
+
+
+def test_waveform_matches_the_tone(executable, tmp_path):
+    # a sampled tone, linear between 5 ns points, against the closed-form tone; the edges differ by
+    # 0.2 ps here and by 3 ps with 20 ns points, as the interpolation error goes with the step squared
+    time = np.arange(0, 80e-6, 5e-9)
+    name = write_waveform(tmp_path, time, 0.3 * 0.8 * np.sin(2 * np.pi * 5e3 * time + np.radians(30)))
+    _, sampled = simulate(executable, tmp_path, IDEAL, f"waveform {name}\n", stop=70e-6)
+    _, closed = simulate(executable, tmp_path, IDEAL, "tone 0.8 5000 30\n", stop=70e-6)
+    assert sampled.shape == closed.shape
+    assert np.max(np.abs(sampled[:, 0] - closed[:, 0])) < 1e-3
+
+
+def test_waveform_adds_to_the_tone_and_level(executable, tmp_path):
+    # the waveform carries the negative of the level and the tone, which leaves zero input
+    time = np.arange(0, 60e-6, 50e-9)
+    name = write_waveform(tmp_path, time, -0.3 * (0.2 + 0.5 * np.sin(2 * np.pi * 8e3 * time)))
+    _, edges = simulate(executable, tmp_path, IDEAL, f"level 0 0.2\ntone 0.5 8000 0\nwaveform {name}\n", stop=50e-6)
+    duty, _ = duty_and_frequency(edges)
+    assert duty == pytest.approx(0.5, abs=1e-4)
+
+
+def test_waveform_ramp_duty_follows_the_mean(executable, tmp_path):
+    # each period's duty is the mean of a slow ramp over that period
+    name = write_waveform(tmp_path, [0.0, 100e-6], [-0.15, 0.15])
+    _, edges = simulate(executable, tmp_path, IDEAL, f"waveform {name}\n", stop=90e-6)
+    time, level = edges[:, 0] * 1e-9, edges[:, 1]
+    rising, falling = time[level == 1], time[level == 0]
+    rising = rising[rising > 10e-6]
+    for start, end in zip(rising[:-1], rising[1:]):
+        high = falling[(falling > start) & (falling < end)]
+        assert high.size == 1
+        mean = -0.15 + 0.3 * (start + end) / 2 / 100e-6
+        # the loop delay and the hysteresis hold about one period of the ramp's slope
+        assert (high[0] - start) / (end - start) == pytest.approx((1 + mean / 0.3) / 2, abs=5e-3)
+
+
+@pytest.mark.parametrize(
+    "content, message",
+    [
+        ("0 0.1\n1e-6 0.2\n1e-6 0.3\n", "do not increase"),
+        ("0 0.1\n2e-6\n", "needs a time and a value"),
+        ("# nothing\n", "no points"),
+    ],
+)
+def test_garbled_waveform_fails(executable, tmp_path, content, message):
+    (tmp_path / "input.txt").write_text(content)
+    result, _ = simulate(executable, tmp_path, IDEAL, "waveform input.txt\n")
+    assert result.returncode != 0 or "FATAL" in result.stdout
+    assert message in result.stdout + result.stderr
+
+
+def test_missing_waveform_fails(executable, tmp_path):
+    result, _ = simulate(executable, tmp_path, IDEAL, "waveform absent.txt\n")
+    assert result.returncode != 0 or "FATAL" in result.stdout
+    assert "cannot open waveform" in result.stdout + result.stderr
