@@ -1,3 +1,4 @@
+import numbers
 from typing import NamedTuple
 
 import numpy as np
@@ -62,7 +63,15 @@ def sine_peak_power(count, amplitude):
 
 
 def sndr_db(samples, sample_rate, frequency=None, band=(20.0, None)):
-    """SNDR of a uniformly sampled tone from a Blackman-Harris windowed FFT."""
+    """SNDR of a uniformly sampled tone from a Blackman-Harris windowed FFT.
+
+    The signal is the power within LOBE_BINS of the peak. Noise and distortion are read from the in-band
+    bins outside the signal lobe and the DC lobe (the first LOBE_BINS bins), and the in-band bins that
+    those lobes cover are counted at the mean density of the bins that are kept, so the result stands
+    for the whole band. The bins at DC and at half the sample rate are half as wide as the others and
+    count as half a bin. Distortion in the kept bins enters that mean as well, so a record whose error is
+    all harmonics reads low by up to the ratio of in-band to kept bins (0.14 dB at 1024 samples over
+    the default band, 0.58 dB at 256)."""
     bins, power = spectrum(samples, sample_rate)
     count = np.asarray(samples).size
 
@@ -82,8 +91,47 @@ def sndr_db(samples, sample_rate, frequency=None, band=(20.0, None)):
     low, high = band
     high = sample_rate / 2 if high is None else high
     in_band = (bins >= low) & (bins <= high)
-    in_band[: LOBE_BINS + 1] = False
-    in_band[lobe] = False
-    if not in_band.any():
+    kept = in_band.copy()
+    kept[: LOBE_BINS + 1] = False
+    kept[lobe] = False
+    if not kept.any():
         raise ValueError(f"no noise bins between {low:.6g} Hz and {high:.6g} Hz")
-    return float(10 * np.log10(signal / power[in_band].sum()))
+
+    # excluded bins at the mean density of the kept ones
+    width = np.ones(bins.size)
+    width[0] = 0.5
+    if count % 2 == 0:
+        width[-1] = 0.5
+    noise = power[kept].sum() * width[in_band].sum() / width[kept].sum()
+    return float(10 * np.log10(signal / noise))
+
+
+def prime_cycles(frequency, count, sample_rate):
+    """(cycles, tone frequency) of the tone nearest to frequency with a prime number of cycles in count samples.
+
+    A prime that divides count is passed over, so that every sample of the record meets another phase of
+    the tone. Of two primes equally near, the lower is taken. The wanted frequency must lie below half
+    the sample rate, and the tone always does."""
+    for name, value in (("frequency", frequency), ("sample rate", sample_rate)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} {value!r} is not a positive number")
+    if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 8:
+        raise ValueError(f"record length {count!r} is not a whole number of at least 8 samples")
+    if frequency >= sample_rate / 2:
+        raise ValueError(f"{frequency:g} Hz is not below half the sample rate of {sample_rate:g} Hz")
+
+    # primes below half the record, by a sieve
+    count = int(count)
+    limit = (count + 1) // 2
+    sieve = np.ones(limit, dtype=bool)
+    sieve[:2] = False
+    for factor in range(2, int(limit**0.5) + 1):
+        if sieve[factor]:
+            sieve[factor * factor :: factor] = False
+    primes = [int(prime) for prime in np.flatnonzero(sieve) if count % prime]
+    if not primes:
+        raise ValueError(f"every prime below {limit} divides the record of {count} samples")
+
+    wanted = frequency * count / sample_rate
+    cycles = min(primes, key=lambda prime: (abs(prime - wanted), prime))
+    return cycles, cycles * sample_rate / count

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cowrie_meas.dynamic import sine_fit, sine_peak_power, sndr_db, spectrum
+from cowrie_meas.dynamic import prime_cycles, sine_fit, sine_peak_power, sndr_db, spectrum
 
 
 def white_noise(rms, size, seed):
@@ -58,6 +58,67 @@ def test_sndr(frequency, given, count, noise_rms, harmonic):
     expected = 10 * np.log10((amplitude**2 / 2) / (noise_rms**2 + harmonic**2 / 2))
     measured = sndr_db(codes, sample_rate, frequency if given else None)
     assert measured == pytest.approx(expected, abs=0.2)
+
+
+@pytest.mark.parametrize(
+    "count, records, band",
+    [
+        (256, 400, (20.0, 4000.0)),
+        (256, 400, (20.0, 2000.0)),
+        (1024, 100, (20.0, 2000.0)),
+    ],
+)
+def test_sndr_counts_the_excluded_bins(count, records, band):
+    # one record of 256 codes scatters by 0.7 dB, so the noise power is averaged over fixed-seed records.
+    # Leaving the lobes' bins out of the noise read 0.59, 1.28 and 0.25 dB high in these three cases.
+    sample_rate, amplitude, sigma = 8e3, 3000.0, 2.0
+    _, frequency = prime_cycles(1e3, count, sample_rate)
+    angle = 2 * np.pi * frequency * np.arange(count) / sample_rate
+    rng = np.random.default_rng(21)
+    noise = []
+    for _ in range(records):
+        codes = 4096 + amplitude * np.cos(angle + rng.uniform(0, 2 * np.pi)) + rng.normal(0, sigma, count)
+        noise.append(10 ** (-sndr_db(codes, sample_rate, frequency, band=band) / 10))
+    measured = -10 * np.log10(np.mean(noise))
+    in_band = sigma**2 * (band[1] - band[0]) / (sample_rate / 2)
+    assert measured == pytest.approx(10 * np.log10((amplitude**2 / 2) / in_band), abs=0.2)
+
+
+@pytest.mark.parametrize(
+    "frequency, count, cycles",
+    [
+        (1000.0, 1024, 127),
+        (1000.0, 256, 31),
+        (500.0, 1024, 61),
+        (100.0, 1040, 11),
+        (50.0, 2048, 13),
+        (3900.0, 1024, 499),
+    ],
+)
+def test_prime_cycles(frequency, count, cycles):
+    # 500 Hz lies midway between 61 and 67 cycles, and 13 cycles divide 1040 codes
+    found, tone = prime_cycles(frequency, count, 8e3)
+    assert found == cycles
+    assert tone == pytest.approx(cycles * 8e3 / count, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "frequency, count, sample_rate, message",
+    [
+        (0.0, 1024, 8e3, "positive"),
+        (-1e3, 1024, 8e3, "positive"),
+        (float("nan"), 1024, 8e3, "positive"),
+        ("1 kHz", 1024, 8e3, "positive"),
+        (1e3, 1024, 0.0, "positive"),
+        (4e3, 1024, 8e3, "half the sample rate"),
+        (1e3, 1024.5, 8e3, "whole number"),
+        (1e3, "1024", 8e3, "whole number"),
+        (1e3, 4, 8e3, "whole number"),
+    ],
+)
+def test_prime_cycles_rejects_garbled_input(frequency, count, sample_rate, message):
+    with pytest.raises(ValueError, match=message):
+        prime_cycles(frequency, count, sample_rate)
 
 
 def test_sndr_short_record():
