@@ -7,21 +7,26 @@ from pathlib import Path
 import numpy as np
 
 from benches.segments import TROUBLE, SegmentError, compose, run
-from cowrie_meas.dynamic import sndr_db
+from cowrie_meas.dynamic import prime_cycles, sndr_db
 from cowrie_meas.edges import crossings, duty_frequency
 from cowrie_meas.wrdata import read_wrdata
 
 BAND = (20.0, 4000.0)
-TONE_HZ = 1000.0
 TONE_FS = 10 ** (-1 / 20)
 SAMPLE_RATE = 8000.0
-SCORED_CODES = 256
+SCORED_CODES = 1024
+# a prime number of cycles in the record (127, 992.1875 Hz), so that no error that repeats within a
+# few codes lands on the tone or its harmonics
+TONE_CYCLES, TONE_HZ = prime_cycles(1000.0, SCORED_CODES, SAMPLE_RATE)
 LEAD_CODES = 8
 MODEL_SEED = 7
 LEVELS = {"minus50": -0.5, "zero": 0.0, "plus50": 0.5}
 SETTLE = 6e-6
 MODEL_DC_STOP = 60e-6
 MODEL_DC_SETTLE = 20e-6
+# loop delay fitted until the model's period at zero input is within this of the transistors'
+PERIOD_TOLERANCE = 1e-5
+DELAY_ITERATIONS = 8
 MODEL_SOURCES = ["model/cowrie_model.sv", "model/cowrie_model_bench.sv", "rtl/cowrie_decoder.sv"]
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", re.M)
 
@@ -121,19 +126,81 @@ def write_parameters(path, parameters):
     path.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
 
 
-def transistor_duties(folder):
-    """Duty cycle and frequency of the whole modulator at each level, extracted core where drawn."""
-    decks = [
+def transistor_decks(folder, levels):
+    """The whole modulator at each level, extracted core where drawn, as (folder, deck) pairs."""
+    return [
         (folder / f"transistor_{name}", compose("benches/model_duty.sp", {".param level=0\n": f".param level={level}\n"}))
-        for name, level in LEVELS.items()
+        for name, level in levels.items()
     ]
+
+
+def transistor_duty(segment):
+    """Duty cycle and frequency of a transistor run of model_duty.sp."""
+    time, (mod,) = read_wrdata(segment / "model_duty.txt")
+    rising, falling = crossings(time, mod, float(os.environ["SIGNOFF_VDD"]) / 2)
+    return duty_frequency(rising, falling, start=SETTLE, min_periods=8)
+
+
+def transistor_duties(folder):
+    decks = transistor_decks(folder, LEVELS)
     reruns = run(decks)
-    results = {}
-    for name, (segment, _) in zip(LEVELS, decks):
-        time, (mod,) = read_wrdata(segment / "model_duty.txt")
-        rising, falling = crossings(time, mod, float(os.environ["SIGNOFF_VDD"]) / 2)
-        results[name] = duty_frequency(rising, falling, start=SETTLE, min_periods=8)
-    return results, reruns
+    return {name: transistor_duty(segment) for name, (segment, _) in zip(LEVELS, decks)}, reruns
+
+
+def compile_model(folder):
+    executable = folder / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(executable), *MODEL_SOURCES], check=True)
+    return executable
+
+
+def start_model(folder, name, params, stimulus, stop, seed=MODEL_SEED, release=None):
+    """One run of the model with the decoder in `folder`, started and not waited for; its codes go to
+    codes_NAME.txt and its edges to edges_NAME.txt."""
+    command = [
+        "vvp", "-n", "model.vvp", f"+params={params}", f"+stimulus={stimulus}", f"+stop_s={stop:g}",
+        f"+seed={seed}", f"+codes=codes_{name}.txt", f"+edges=edges_{name}.txt",
+    ]
+    if release is not None:
+        command.append(f"+release_s={release:g}")
+    log = open(folder / f"model_{name}.log", "w")
+    return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_model(folder, name, process):
+    if process.wait() != 0 or "FATAL" in (folder / f"model_{name}.log").read_text():
+        raise FitError(f"the model's {name} run failed; see model_{name}.log")
+
+
+def model_dc(folder, name, params, level):
+    """Duty cycle and frequency of the model at a DC level, without its noise."""
+    (folder / f"dc_{name}.stim").write_text(f"level 0 {level}\n")
+    finish_model(folder, name, start_model(folder, name, params, f"dc_{name}.stim", MODEL_DC_STOP))
+    rising, falling = model_edges(folder / f"edges_{name}.txt")
+    return duty_frequency(rising, falling, start=MODEL_DC_SETTLE, min_periods=20)
+
+
+def fit_loop_delay(folder, parameters, frequency):
+    """The loop delay that gives the model the transistors' period at zero input, by the secant method
+    from the block runs' delay. Each nanosecond of delay adds about 4 ns to the period."""
+    quiet = dict(parameters, noise_density_v=0.0)
+    target = 1 / frequency
+
+    def period(delay):
+        write_parameters(folder / "delay_fit.params", dict(quiet, delay_s=delay))
+        return 1 / model_dc(folder, "delay_fit", "delay_fit.params", 0.0)[1]
+
+    delays = [parameters["delay_s"]]
+    errors = [period(delays[0]) - target]
+    delays.append(delays[0] - errors[0] / 4)
+    for _ in range(DELAY_ITERATIONS):
+        errors.append(period(delays[-1]) - target)
+        if abs(errors[-1]) < PERIOD_TOLERANCE * target:
+            if delays[-1] < 0:
+                raise FitError(f"a negative loop delay of {delays[-1]:.4g} s fits the period")
+            return dict(parameters, delay_s=delays[-1])
+        slope = (errors[-1] - errors[-2]) / (delays[-1] - delays[-2])
+        delays.append(delays[-1] - errors[-1] / slope)
+    raise FitError(f"the loop delay did not fit the period of {target:.6g} s in {DELAY_ITERATIONS} steps")
 
 
 def model_edges(path):
@@ -147,47 +214,34 @@ def model_edges(path):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    parameters, comparator_delay, dac_delay = fit(folder)
-    write_parameters(folder / "model.params", parameters)
-    quiet = dict(parameters, noise_density_v=0.0)
-    write_parameters(folder / "model_noiseless.params", quiet)
-
-    # the model's runs side by side with the transistors'
-    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model.vvp"), *MODEL_SOURCES], check=True)
-    stop = (LEAD_CODES + SCORED_CODES + 3) / SAMPLE_RATE
-    jobs = {}
-    for name, level in LEVELS.items():
-        (folder / f"dc_{name}.stim").write_text(f"level 0 {level}\n")
-        jobs[name] = (f"model_noiseless.params", f"dc_{name}.stim", MODEL_DC_STOP)
-    (folder / "tone.stim").write_text(f"level 0 0\ntone {TONE_FS:.9f} {TONE_HZ} 0\n")
-    jobs["tone"] = ("model.params", "tone.stim", stop)
-    processes = {
-        name: subprocess.Popen(
-            [
-                "vvp", "-n", "model.vvp", f"+params={params}", f"+stimulus={stimulus}", f"+stop_s={length:g}",
-                f"+seed={MODEL_SEED}", f"+codes=codes_{name}.txt", f"+edges=edges_{name}.txt",
-            ],
-            cwd=folder, stdout=open(folder / f"model_{name}.log", "w"), stderr=subprocess.STDOUT,
-        )
-        for name, (params, stimulus, length) in jobs.items()
-    }
+    blocks, comparator_delay, dac_delay = fit(folder)
+    compile_model(folder)
     transistors, reruns = transistor_duties(folder)
-    for name, process in processes.items():
-        if process.wait() != 0 or "FATAL" in (folder / f"model_{name}.log").read_text():
-            raise FitError(f"the model's {name} run failed; see model_{name}.log")
 
-    # duty against the transistors
+    # the block runs' delay misses part of the loop's, so the delay is fitted from the period at zero input
+    parameters = fit_loop_delay(folder, blocks, transistors["zero"][1])
+    write_parameters(folder / "model.params", parameters)
+    write_parameters(folder / "model_noiseless.params", dict(parameters, noise_density_v=0.0))
+
+    (folder / "tone.stim").write_text(f"level 0 0\ntone {TONE_FS:.9f} {TONE_HZ:.9g} 0\n")
+    tone = start_model(folder, "tone", "model.params", "tone.stim", (LEAD_CODES + SCORED_CODES + 3) / SAMPLE_RATE)
+    levels = {name: model_dc(folder, name, "model_noiseless.params", level) for name, level in LEVELS.items()}
+    finish_model(folder, "tone", tone)
+
+    # duty and frequency against the transistors; the zero-input period is fitted, so it is not compared
     print(f"reruns = {reruns}")
     for name in LEVELS:
-        rising, falling = model_edges(folder / f"edges_{name}.txt")
-        duty, frequency = duty_frequency(rising, falling, start=MODEL_DC_SETTLE, min_periods=20)
-        transistor_duty, transistor_frequency = transistors[name]
+        (duty, frequency), (transistor_duty, transistor_frequency) = levels[name], transistors[name]
         print(f"model_duty_{name} = {duty:.6f}")
         print(f"transistor_duty_{name} = {transistor_duty:.6f}")
         print(f"duty_error_{name}_pct = {abs(duty - transistor_duty) * 200:.4f}")
         if name == "zero":
             print(f"model_freq_mhz = {frequency / 1e6:.4f}")
             print(f"transistor_freq_mhz = {transistor_frequency / 1e6:.4f}")
+        else:
+            print(f"model_freq_{name}_mhz = {frequency / 1e6:.4f}")
+            print(f"transistor_freq_{name}_mhz = {transistor_frequency / 1e6:.4f}")
+            print(f"freq_error_{name}_pct = {abs(frequency / transistor_frequency - 1) * 100:.3f}")
 
     # tone through the decoder
     codes = np.loadtxt(folder / "codes_tone.txt", ndmin=2)
@@ -196,8 +250,10 @@ def main():
     scored = codes[LEAD_CODES : LEAD_CODES + SCORED_CODES]
     if np.any(scored[:, 2] != 0):
         raise FitError("OVER asserted in a scored code of the tone run")
-    print(f"spectrum: {SCORED_CODES} codes, Blackman-Harris window, signal bins +-5 around 1 kHz, "
-          f"noise and distortion from {BAND[0]:g} Hz to {BAND[1]:g} Hz")
+    print(f"spectrum: {SCORED_CODES} codes after {LEAD_CODES}, seed {MODEL_SEED}, Blackman-Harris window, "
+          f"signal bins +-5 around the tone, noise and distortion from {BAND[0]:g} Hz to {BAND[1]:g} Hz")
+    print(f"tone_hz = {TONE_HZ:.4f}")
+    print(f"scored_codes = {SCORED_CODES}")
     print(f"sndr_db = {sndr_db(scored[:, 1], SAMPLE_RATE, TONE_HZ, band=BAND):.2f}")
 
     # the fit, in the units of the datasheet
@@ -210,8 +266,10 @@ def main():
     print(f"fit_hysteresis_mv = {parameters['hysteresis_v'] * 1e3:.2f}")
     print(f"fit_comparator_delay_ns = {comparator_delay * 1e9:.3f}")
     print(f"fit_dac_delay_ns = {dac_delay * 1e9:.3f}")
+    print(f"fit_loop_delay_ns = {(parameters['delay_s'] + 1 / (2 * np.pi * parameters['gbw_hz'])) * 1e9:.3f}")
     print(f"fit_offset_uv = {parameters['offset_v'] * 1e6:.3g}")
     print(f"fit_noise_nv = {parameters['noise_density_v'] * 1e9:.2f}")
+
 
 if __name__ == "__main__":
     try:
