@@ -5,11 +5,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cowrie_meas.dynamic import spectrum
 from tools.datasheet import (
+    ROOT,
     DatasheetError,
+    amplitude_tone,
+    configurations,
+    curve_section,
     dc_steps_curves,
     decoder_figures,
+    extra_section,
     level_duties,
+    model_logs,
     performance,
     performance_table,
     plot_sweep,
@@ -17,6 +24,7 @@ from tools.datasheet import (
     read_values,
     source_of,
     sweep_series,
+    tone_codes,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -201,6 +209,9 @@ def test_source_map_needs_the_bench_runs(run):
 def test_source_map_names_every_figure_once():
     assert source_of("model.sndr_db").label == "model"
     assert source_of("model.duty_error_plus50_pct").label == "model against the extracted core"
+    assert source_of("model.freq_error_minus50_pct").label == "model against the extracted core"
+    assert source_of("tone.code_difference_rms_lsb").label == "model against the extracted core"
+    assert source_of("tone.sinad_db").label == "extracted core"
     assert source_of("comparator_hysteresis.hysteresis_mv").netlist == "layout"
     with pytest.raises(DatasheetError, match="no source"):
         source_of("model.freq_mhz")
@@ -208,17 +219,26 @@ def test_source_map_names_every_figure_once():
         source_of("unknown_bench.value")
 
 
+def test_every_configured_figure_has_one_source():
+    figures = {row["figure"] for config in configurations(ROOT / "signoff") for row in config["rows"]}
+    assert "model.sndr_db" in figures
+    for figure in figures:
+        source_of(figure)
+
+
 def test_sweep_keeps_failed_points(tmp_path):
     comments, points = read_sweep(CASES / "sndr_sweep.csv")
-    assert len(comments) == 3 and len(points) == 12
+    assert len(comments) == 4 and len(points) == 12
     failed = [(point.corner, point.amplitude_dbfs, point.frequency_hz, point.result) for point in points if point.sndr_db is None]
-    assert failed == [("tt_1v20_27c", -1, 3000, "model run failed"), ("ss_1v14_0c", -20, 1000, "1000 codes")]
+    assert failed == [("tt_1v20_27c", -1, 2992.1875, "model run failed"), ("ss_1v14_0c", -20, 992.1875, "1000 codes")]
 
     amplitude = sweep_series(points, "ss_1v14_0c", "amplitude")
     assert [point.amplitude_dbfs for point in amplitude] == [-60, -20, -1, 0]
     assert amplitude[1].sndr_db is None
+    assert amplitude_tone(points) == (992.1875, 127, 1024)
     frequency = sweep_series(points, "tt_1v20_27c", "frequency")
-    assert [point.frequency_hz for point in frequency] == [100, 1000, 3000]
+    assert [point.frequency_hz for point in frequency] == [50.78125, 992.1875, 2992.1875]
+    assert [point.codes for point in frequency] == [2048, 1024, 1024]
     assert frequency[-1].sndr_db is None
 
     picture = tmp_path / "sweep.png"
@@ -231,9 +251,12 @@ def test_sweep_keeps_failed_points(tmp_path):
     [
         ("# two corners", "two corners", "comments"),
         ("corner,amplitude_dbfs", "corner,amplitude", "header"),
-        ("-60,1000.0,1024,0,4.10,ok", "-60,1000.0,1024,0,4.10,", "unreadable"),
-        ("-60,1000.0,1024,0,4.10,ok", "-60,1000.0,1024,,4.10,ok", "OVER count"),
-        ("-60,1000.0,1024,0,4.10,ok", "-60,1000.0,x,0,4.10,ok", "unreadable"),
+        ("-60,1000.0,992.1875,127,1024,0,4.10,ok", "-60,1000.0,992.1875,127,1024,0,4.10,", "unreadable"),
+        ("-60,1000.0,992.1875,127,1024,0,4.10,ok", "-60,1000.0,992.1875,127,1024,,4.10,ok", "OVER count"),
+        ("-60,1000.0,992.1875,127,1024,0,4.10,ok", "-60,1000.0,992.1875,127,x,0,4.10,ok", "unreadable"),
+        ("-60,1000.0,992.1875,127,1024,0,4.10,ok", "-60,1000.0,992.1875,1024,0,4.10,ok", "8 fields"),
+        ("-60,1000.0,992.1875,127,1024,0,4.10,ok", "-60,1000.0,1000.0,127,1024,0,4.10,ok", "not 127 cycles"),
+        ("-60,1000.0,992.1875,127,1024,0,4.10,ok", "-60,1000.0,992.1875,131,1024,0,4.10,ok", "not 131 cycles"),
     ],
 )
 def test_garbled_sweep_fails(tmp_path, old, new, message):
@@ -302,3 +325,125 @@ def test_decoder_figures_only_where_the_flow_ran(tmp_path):
     (folder / "command.log").write_text("cell_count = 1520\npower_fast_uw = high\n")
     with pytest.raises(DatasheetError, match="not a number"):
         decoder_figures(tmp_path)
+
+
+MODEL_CONFIG = {
+    "name": "cowrie",
+    "rows": [{"name": "sndr", "figure": "model.sndr_db"}, {"name": "tone_sinad", "figure": "tone.sinad_db"}],
+    "corners": [{"name": "tt_1v20_27c"}, {"name": "ss_1v14_0c"}],
+}
+
+
+@pytest.fixture
+def model_run(tmp_path):
+    """The model bench's log and tone codes at tt_1v20_27c, where its row was measured."""
+    spec = tmp_path / "cowrie" / "spec"
+    folder = spec / "model" / "tt_1v20_27c"
+    folder.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nsndr,tt_1v20_27c,63.8,dB,schematic\n")
+    shutil.copy(CASES / "datasheet" / "model_command.log", folder / "command.log")
+
+    # eight codes of lead-in at zero, then 127 cycles in 1024 codes
+    index = np.arange(8 + 1024)
+    codes = np.where(index < 8, 4096, np.round(4096 + 3650 * np.cos(2 * np.pi * 127 * (index - 8) / 1024)))
+    np.savetxt(folder / "codes_tone.txt", np.column_stack([(index + 1) * 125e3, codes, np.zeros(index.size)]), fmt="%d")
+    return tmp_path
+
+
+def test_model_logs_read_the_frequency_and_tone_figures(model_run):
+    logs = model_logs(model_run, MODEL_CONFIG)
+    assert list(logs) == ["tt_1v20_27c"]
+    figures = logs["tt_1v20_27c"]
+    assert (figures["tone_hz"], figures["scored_codes"], figures["sndr_db"]) == ("992.1875", "1024", "63.80")
+    assert (figures["freq_error_minus50_pct"], figures["freq_error_plus50_pct"]) == ("0.451", "0.666")
+    assert figures["fit_loop_delay_ns"] == "29.410"
+
+    lines = extra_section({"model": logs, "model_corners": ["tt_1v20_27c", "ss_1v14_0c"], "decoder": None, "pending": []})
+    assert "| tt_1v20_27c | -50% | 1.5802 | 1.5731 | 0.451 |" in lines
+    assert "| tt_1v20_27c | zero | 2.0886 | 2.0886 | fitted |" in lines
+    assert "| tt_1v20_27c | +50% | 1.5655 | 1.5760 | 0.666 |" in lines
+    assert "| loop delay, fitted to the period at zero input | ns | 29.410 |" in lines
+    assert "The model bench is not in this run at ss_1v14_0c." in lines
+
+    (model_run / "cowrie" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nsndr,tt_1v20_27c,63.8,dB,schematic\nsndr,ss_1v14_0c,63.1,dB,schematic\n")
+    with pytest.raises(DatasheetError, match="measured at ss_1v14_0c, and no bench log"):
+        model_logs(model_run, MODEL_CONFIG)
+
+
+def test_tone_codes_follow_the_log(model_run):
+    tone = tone_codes(model_run, MODEL_CONFIG, model_logs(model_run, MODEL_CONFIG))
+    assert (tone.codes.size, tone.frequency, tone.cycles) == (1024, "992.1875", 127)
+    assert tone.codes[0] == 4096 + 3650
+    bins, power = spectrum(tone.codes, 8e3)
+    assert int(np.argmax(power)) == 127 and bins[127] == pytest.approx(992.1875)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("scored_codes = 1024\n", "", "no scored_codes"),
+        ("tone_hz = 992.1875\n", "", "no tone_hz"),
+        ("sndr_db = 63.80\n", "", "no sndr_db"),
+        ("scored_codes = 1024", "scored_codes = 1024.5", "not a count"),
+        ("tone_hz = 992.1875", "tone_hz = 1000", "128.0000 cycles in 1024 codes"),
+        ("tone_hz = 992.1875", "tone_hz = 995", "not a prime number of cycles"),
+        ("tone_hz = 992.1875", "tone_hz = 4000", "half the sample rate"),
+        ("scored_codes = 1024", "scored_codes = 2048", "254.0000 cycles in 2048 codes"),
+    ],
+)
+def test_garbled_model_log_fails(model_run, old, new, message):
+    path = model_run / "cowrie" / "spec" / "model" / "tt_1v20_27c" / "command.log"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(DatasheetError, match=message):
+        tone_codes(model_run, MODEL_CONFIG, model_logs(model_run, MODEL_CONFIG))
+
+
+def test_tone_codes_need_clean_codes(model_run):
+    path = model_run / "cowrie" / "spec" / "model" / "tt_1v20_27c" / "codes_tone.txt"
+    lines = path.read_text().splitlines(True)
+    logs = model_logs(model_run, MODEL_CONFIG)
+
+    # OVER in the lead-in is not scored
+    lines[3] = lines[3][:-2] + "1\n"
+    path.write_text("".join(lines))
+    assert tone_codes(model_run, MODEL_CONFIG, logs).codes.size == 1024
+    lines[500] = lines[500][:-2] + "1\n"
+    path.write_text("".join(lines))
+    with pytest.raises(DatasheetError, match="OVER is set in a scored code"):
+        tone_codes(model_run, MODEL_CONFIG, logs)
+    path.write_text("".join(lines[:1000]))
+    with pytest.raises(DatasheetError, match="1000 lines of 3 columns, need 1032"):
+        tone_codes(model_run, MODEL_CONFIG, logs)
+    path.unlink()
+    with pytest.raises(DatasheetError, match="no such file"):
+        tone_codes(model_run, MODEL_CONFIG, logs)
+
+    (model_run / "cowrie" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    assert tone_codes(model_run, MODEL_CONFIG, logs) is None
+
+
+def test_curves_give_the_exact_tones(model_run, tmp_path):
+    logs = model_logs(model_run, MODEL_CONFIG)
+    data = {"label": "run of commit 0000000", "duty": [], "sweep": read_sweep(CASES / "sndr_sweep.csv"),
+            "sweep_path": CASES / "sndr_sweep.csv", "model": logs, "tone": tone_codes(model_run, MODEL_CONFIG, logs)}
+    out = tmp_path / "out"
+    out.mkdir()
+    text = "\n".join(curve_section(data, out))
+    assert "1024 codes after the first 8, a tone of 992.1875 Hz (127 cycles in the record) at -1 dBFS" in text
+    assert "read 63.80 dB SNDR" in text
+    assert "The tone is at 992.1875 Hz, 127 cycles in 1024 codes." in text
+    assert "| -1 | 50.78125 | 13 in 2048 | 64.50 | 63.50 |" in text
+    assert "| -20 | 992.1875 | 127 in 1024 | 44.00 | failed: 1000 codes |" in text
+    for name in ("datasheet_sndr_amplitude.png", "datasheet_sndr_frequency.png", "datasheet_spectrum.png"):
+        assert 0 < (out / name).stat().st_size < 200_000
+
+
+def test_amplitude_sweep_at_one_tone(tmp_path):
+    text = (CASES / "sndr_sweep.csv").read_text()
+    path = tmp_path / "sweep.csv"
+    path.write_text(text.replace("ss_1v14_0c,-1,1000.0,992.1875,127,1024", "ss_1v14_0c,-1,1000.0,1007.8125,129,1024"))
+    _, points = read_sweep(path)
+    with pytest.raises(DatasheetError, match="ran at 2 tones"):
+        amplitude_tone(points)

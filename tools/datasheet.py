@@ -25,11 +25,12 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from benches.model import BAND, LEAD_CODES, SAMPLE_RATE, SCORED_CODES, TONE_HZ  # noqa: E402
-from cowrie_meas.dynamic import sine_peak_power, spectrum  # noqa: E402
+from benches.model import BAND, LEAD_CODES, SAMPLE_RATE  # noqa: E402
+from cowrie_meas.dynamic import prime_cycles, sine_peak_power, spectrum  # noqa: E402
 from cowrie_meas.edges import crossings, duty_frequency  # noqa: E402
 from cowrie_meas.static import FULL_SCALE_MV  # noqa: E402
 from cowrie_meas.wrdata import read_wrdata  # noqa: E402
+from model.sweep import AMPLITUDE_TONE_HZ  # noqa: E402
 
 CONFIGURATIONS = {
     "cowrie": "Channel at the five corners",
@@ -56,6 +57,7 @@ EXTRACTED_CORE = Source("extracted core", "schematic", CORE, PLAIN)
 SOURCES = {
     "model.sndr_db": Source("model", "schematic", CORE, PLAIN),
     "model.duty_error_*_pct": Source("model against the extracted core", "schematic", CORE, PLAIN),
+    "model.freq_error_*_pct": Source("model against the extracted core", "schematic", CORE, PLAIN),
     "limit_cycle.*": EXTRACTED_CORE,
     "dc_steps.*": EXTRACTED_CORE,
     "offset.*": EXTRACTED_CORE,
@@ -63,7 +65,8 @@ SOURCES = {
     "stability.*": EXTRACTED_CORE,
     "startup.*": EXTRACTED_CORE,
     "channel.*": EXTRACTED_CORE,
-    "tone.*": EXTRACTED_CORE,
+    "tone.sinad_db": EXTRACTED_CORE,
+    "tone.code_difference_*_lsb": Source("model against the extracted core", "schematic", CORE, PLAIN),
     "overrange.*": EXTRACTED_CORE,
     "headroom.*": EXTRACTED_CORE,
     "comparator_tail.*": EXTRACTED_CORE,
@@ -81,8 +84,8 @@ SOURCE_TEXT = {
     "schematic": "Schematic netlists only (the bias cell or the DAC).",
     "model": "The real-number model with the decoder RTL, its parameters fitted from runs of the extracted "
     "core at the same corner.",
-    "model against the extracted core": "The model's duty cycle against that of the extracted core, at the "
-    "same input and corner.",
+    "model against the extracted core": "The model's duty cycle, limit-cycle frequency or codes against those of "
+    "the extracted core, at the same input and corner.",
     "extracted comparator": "The comparator from its extracted layout.",
     "extracted op-amp": "The op-amp from its extracted layout, loaded by the extracted comparator.",
     "RTL in Icarus": "The decoder's SystemVerilog in Icarus Verilog.",
@@ -96,8 +99,11 @@ LIMIT = re.compile(r"(?:at least (?P<low>\S+?))?(?:, )?(?:at most (?P<high>\S+))
 FIGURE = re.compile(r"^(\w+) = (.*?)\s*$", re.M)
 NUMBER = re.compile(r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
-SWEEP_COLUMNS = ["corner", "amplitude_dbfs", "frequency_hz", "codes", "over_codes", "sndr_db", "result"]
-SWEEP_COMMENTS = 3
+SWEEP_COLUMNS = ["corner", "amplitude_dbfs", "nominal_hz", "frequency_hz", "cycles", "codes", "over_codes", "sndr_db",
+                 "result"]
+SWEEP_COMMENTS = 4
+# a frequency printed to 9 digits carries a whole number of cycles to within this
+CYCLE_TOLERANCE = 1e-4
 
 # the dc_steps bench scores the last 7 us of each 9 us level
 SCORED_SPAN = 7e-6
@@ -105,6 +111,12 @@ DUTY_TOLERANCE = 1e-5
 TONE_CORNER = "tt_1v20_27c"
 CODE_FULL_SCALE = 4096
 
+MODEL_FIGURES = [
+    "model_freq_minus50_mhz", "transistor_freq_minus50_mhz", "freq_error_minus50_pct",
+    "model_freq_mhz", "transistor_freq_mhz",
+    "model_freq_plus50_mhz", "transistor_freq_plus50_mhz", "freq_error_plus50_pct",
+    "tone_hz", "scored_codes", "sndr_db",
+]
 FIT_NAMES = {
     "fit_ri_kohm": ("input resistance", "kOhm"),
     "fit_rf_low_kohm": ("feedback resistance to VREFN", "kOhm"),
@@ -115,6 +127,7 @@ FIT_NAMES = {
     "fit_hysteresis_mv": ("comparator hysteresis", "mV"),
     "fit_comparator_delay_ns": ("comparator delay", "ns"),
     "fit_dac_delay_ns": ("DAC delay", "ns"),
+    "fit_loop_delay_ns": ("loop delay, fitted to the period at zero input", "ns"),
     "fit_offset_uv": ("input-referred offset", "uV"),
     "fit_noise_nv": ("input-referred noise density", "nV/rtHz"),
 }
@@ -538,7 +551,7 @@ def dc_steps_curves(run, configs):
 
 def model_logs(run, config):
     """The model bench's printed figures at each corner where it ran."""
-    names = ["model_freq_mhz", "transistor_freq_mhz", "sndr_db", *FIT_NAMES]
+    names = [*MODEL_FIGURES, *FIT_NAMES]
     found = {}
     for corner in config["corners"]:
         folder = Path(run) / config["name"] / "spec" / "model" / corner["name"]
@@ -560,23 +573,49 @@ def decoder_figures(run):
     return read_figures(runs[0] / "command.log", list(DECODER_FIGURES))
 
 
-def tone_codes(run, config):
-    path = Path(run) / config["name"] / "spec" / "model" / TONE_CORNER / "codes_tone.txt"
+class ModelTone(NamedTuple):
+    codes: np.ndarray
+    frequency: str
+    cycles: int
+
+
+def tone_codes(run, config, logs):
+    """The model bench's scored codes of its tone at TONE_CORNER, with the tone's frequency and cycles as its log gives them."""
+    folder = Path(run) / config["name"] / "spec" / "model" / TONE_CORNER
     if TONE_CORNER not in measured_corners(run, config, "model"):
         return None
+    figures = logs.get(TONE_CORNER, {})
+    if missing := [name for name in ("scored_codes", "tone_hz", "sndr_db") if name not in figures]:
+        raise DatasheetError(f"{folder / 'command.log'}: no {' and no '.join(missing)}")
+    scored_codes = float(figures["scored_codes"])
+    if not scored_codes.is_integer() or scored_codes < 1:
+        raise DatasheetError(f"{folder / 'command.log'}: scored_codes = {figures['scored_codes']} is not a count")
+    count = int(scored_codes)
+
+    # the tone must be a whole and prime number of cycles in the scored record
+    cycles = float(figures["tone_hz"]) * count / SAMPLE_RATE
+    try:
+        prime, _ = prime_cycles(float(figures["tone_hz"]), count, SAMPLE_RATE)
+    except ValueError as error:
+        raise DatasheetError(f"{folder / 'command.log'}: tone_hz = {figures['tone_hz']}: {error}") from None
+    if abs(cycles - prime) > CYCLE_TOLERANCE:
+        raise DatasheetError(f"{folder / 'command.log'}: tone_hz = {figures['tone_hz']} is {cycles:.4f} cycles in "
+                             f"{count} codes, not a prime number of cycles")
+
+    path = folder / "codes_tone.txt"
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
     try:
         codes = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise DatasheetError(f"{path}: {error}") from None
-    if codes.shape[1] != 3 or codes.shape[0] < LEAD_CODES + SCORED_CODES:
+    if codes.shape[1] != 3 or codes.shape[0] < LEAD_CODES + count:
         raise DatasheetError(f"{path}: {codes.shape[0]} lines of {codes.shape[1]} columns, need "
-                             f"{LEAD_CODES + SCORED_CODES} of time, code and over")
-    scored = codes[LEAD_CODES:LEAD_CODES + SCORED_CODES]
+                             f"{LEAD_CODES + count} of time, code and over")
+    scored = codes[LEAD_CODES:LEAD_CODES + count]
     if np.any(scored[:, 2] != 0):
         raise DatasheetError(f"{path}: OVER is set in a scored code")
-    return scored[:, 1]
+    return ModelTone(scored[:, 1], figures["tone_hz"], prime)
 
 
 # sndr sweep
@@ -585,7 +624,9 @@ def tone_codes(run, config):
 class SweepPoint(NamedTuple):
     corner: str
     amplitude_dbfs: float
+    nominal_hz: float
     frequency_hz: float
+    cycles: int
     codes: int
     over_codes: int | None
     sndr_db: float | None
@@ -612,13 +653,17 @@ def read_sweep(path):
         row = dict(zip(SWEEP_COLUMNS, fields))
         try:
             point = SweepPoint(
-                row["corner"], float(row["amplitude_dbfs"]), float(row["frequency_hz"]), int(row["codes"]),
-                int(row["over_codes"]) if row["over_codes"] else None,
+                row["corner"], float(row["amplitude_dbfs"]), float(row["nominal_hz"]), float(row["frequency_hz"]),
+                int(row["cycles"]), int(row["codes"]), int(row["over_codes"]) if row["over_codes"] else None,
                 float(row["sndr_db"]) if row["sndr_db"] else None, row["result"])
         except ValueError:
             raise DatasheetError(f"{path}:{number}: unreadable line: {','.join(fields)}") from None
-        if not point.corner or not point.result or point.frequency_hz <= 0 or point.codes <= 0:
+        if (not point.corner or not point.result or point.nominal_hz <= 0 or point.frequency_hz <= 0
+                or point.cycles <= 0 or point.codes <= 0):
             raise DatasheetError(f"{path}:{number}: unreadable line: {','.join(fields)}")
+        if abs(point.frequency_hz * point.codes / SAMPLE_RATE - point.cycles) > CYCLE_TOLERANCE:
+            raise DatasheetError(f"{path}:{number}: {point.frequency_hz:g} Hz is not {point.cycles} cycles in "
+                                 f"{point.codes} codes")
         if point.sndr_db is not None and (point.over_codes is None or not np.isfinite(point.sndr_db)):
             raise DatasheetError(f"{path}:{number}: an SNDR without its OVER count")
         points.append(point)
@@ -628,9 +673,9 @@ def read_sweep(path):
 
 
 def sweep_series(points, corner, vary):
-    """Points of one corner along amplitude (at 1 kHz) or frequency (at -1 dBFS), in order."""
+    """Points of one corner along amplitude (at a nominal 1 kHz) or frequency (at -1 dBFS), in order."""
     if vary == "amplitude":
-        chosen = [point for point in points if point.corner == corner and point.frequency_hz == TONE_HZ]
+        chosen = [point for point in points if point.corner == corner and point.nominal_hz == AMPLITUDE_TONE_HZ]
         return sorted(chosen, key=lambda point: point.amplitude_dbfs)
     chosen = [point for point in points if point.corner == corner and point.amplitude_dbfs == -1]
     return sorted(chosen, key=lambda point: point.frequency_hz)
@@ -663,6 +708,15 @@ def plot_duty(curves, title, path):
     _save(figure, path)
 
 
+def amplitude_tone(points):
+    """(frequency, cycles, codes) of the tone that every point of the amplitude sweep ran at."""
+    tones = {(point.frequency_hz, point.cycles, point.codes) for point in points if point.nominal_hz == AMPLITUDE_TONE_HZ}
+    if len(tones) != 1:
+        raise DatasheetError(f"the sweep's points at a nominal {AMPLITUDE_TONE_HZ:g} Hz ran at {len(tones)} tones, "
+                             "expected one")
+    return tones.pop()
+
+
 def plot_sweep(points, vary, title, path):
     figure, axes = plt.subplots(figsize=(7, 4))
     axes.set_title(textwrap.fill(title, 80), fontsize=9)
@@ -682,7 +736,8 @@ def plot_sweep(points, vary, title, path):
         if (~good).any():
             axes.plot(x[~good], np.full((~good).sum(), floor), "x", color=line.get_color(), ms=10, mew=2,
                       label=f"{corner}: failed run (no SNDR)")
-    axes.set_xlabel("amplitude (dBFS), 1 kHz" if vary == "amplitude" else "frequency (Hz), -1 dBFS")
+    axes.set_xlabel(f"amplitude (dBFS), {amplitude_tone(points)[0]:g} Hz" if vary == "amplitude" else
+                    "frequency (Hz), -1 dBFS")
     if vary == "frequency":
         axes.set_xscale("log")
     axes.set_ylabel("SNDR (dB), 20 Hz to 4 kHz")
@@ -824,11 +879,17 @@ def extra_section(data):
     lines = ["### Limit cycle, model and transistors", ""]
     logs = data["model"]
     if logs:
-        lines += ["The model bench prints the limit-cycle frequency at zero input of the model and of the extracted "
-                  "core at each corner. The first is a figure of the model, the second of the extracted core.", ""]
-        lines += _table(["corner", "model (MHz)", "extracted core (MHz)"],
-                        [[corner, logs[corner].get("model_freq_mhz", "not printed"),
-                          logs[corner].get("transistor_freq_mhz", "not printed")] for corner in logs]) + [""]
+        lines += ["The model bench prints the limit-cycle frequency of the model and of the extracted core at -50%, "
+                  "zero and +50% of full scale at each corner. The model's loop delay is fitted to the extracted "
+                  "core's period at zero input, so the two agree there by construction, and the difference is "
+                  "judged at -50% and +50% only.", ""]
+        rows = []
+        for corner, figures in logs.items():
+            for level, suffix in (("-50%", "_minus50"), ("zero", ""), ("+50%", "_plus50")):
+                rows.append([corner, level, figures.get(f"model_freq{suffix}_mhz", "not printed"),
+                             figures.get(f"transistor_freq{suffix}_mhz", "not printed"),
+                             figures.get(f"freq_error{suffix}_pct", "not printed") if suffix else "fitted"])
+        lines += _table(["corner", "input", "model (MHz)", "extracted core (MHz)", "difference (%)"], rows) + [""]
     if missing := [corner for corner in data["model_corners"] if corner not in logs]:
         lines += [f"The model bench is not in this run at {_words(missing)}.", ""]
 
@@ -837,8 +898,10 @@ def extra_section(data):
         found = {name for figures in logs.values() for name in figures if name.startswith("fit_")}
         names = list(FIT_NAMES) + sorted(found - set(FIT_NAMES))
         lines += ["The model bench fits these parameters at each corner from block runs of the extracted core. "
-                  "Those runs hold no mismatch, so the offset is that of a symmetric core; the offset row's 30 "
-                  "mismatch samples give its spread.", ""]
+                  "The comparator's and the DAC's delay from those runs are the starting point of the loop delay, "
+                  "which is then fitted to the period of the whole extracted modulator at zero input. The runs "
+                  "hold no mismatch, so the offset is that of a symmetric core; the offset row's 30 mismatch "
+                  "samples give its spread.", ""]
         lines += _table(["parameter", "unit", *logs],
                         [[*FIT_NAMES.get(name, (name, "")), *[logs[corner].get(name, "not printed") for corner in logs]]
                          for name in names]) + [""]
@@ -874,12 +937,15 @@ def curve_section(data, out):
 
     comments, points = data["sweep"]
     source = data["sweep_path"].name
+    frequency, cycles, codes = amplitude_tone(points)
+    about = {"amplitude": f"The tone is at {frequency:.9g} Hz, {cycles} cycles in {codes} codes.",
+             "frequency": "The tone is at -1 dBFS, and each point is drawn at its own frequency, the prime number "
+                          "of cycles in its record nearest to the nominal one."}
     for vary, title in (("amplitude", "SNDR against amplitude"), ("frequency", "SNDR against frequency")):
         name = f"datasheet_sndr_{vary}.png"
         plot_sweep(points, vary, f"model with the decoder RTL, {source}: {comments[0]}", out / name)
         lines += [f"### {title}", "", f"![{title}]({name})", "",
-                  f"Model with the decoder RTL, from {source}, {comments[0]}. "
-                  f"{'The tone is at 1 kHz.' if vary == 'amplitude' else 'The tone is at -1 dBFS.'} "
+                  f"Model with the decoder RTL, from {source}, {comments[0]}. {about[vary]} "
                   "A cross on the lower edge is a point whose run gave no SNDR.", ""]
     corners = list(dict.fromkeys(point.corner for point in points))
     grid = {}
@@ -887,24 +953,30 @@ def curve_section(data, out):
         text = "failed: " + point.result if point.sndr_db is None else f"{point.sndr_db:.2f}"
         if point.sndr_db is not None and point.result != "ok":
             text += f" ({point.result})"
-        grid.setdefault((point.amplitude_dbfs, point.frequency_hz), {})[point.corner] = text
+        grid.setdefault((point.amplitude_dbfs, point.frequency_hz, point.cycles, point.codes), {})[point.corner] = text
     failed = sum(point.sndr_db is None for point in points)
     lines += [f"The sweep has {len(points)} points, of which {failed} gave no SNDR. SNDR in dB:", ""]
-    lines += _table(["amplitude (dBFS)", "frequency (Hz)", *corners],
-                    [[f"{amplitude:g}", f"{frequency:g}", *[cells.get(corner, "not swept") for corner in corners]]
-                     for (amplitude, frequency), cells in grid.items()]) + [""]
+    lines += _table(["amplitude (dBFS)", "frequency (Hz)", "cycles in codes", *corners],
+                    [[f"{amplitude:g}", f"{frequency:.9g}", f"{cycles} in {codes}",
+                      *[cells.get(corner, "not swept") for corner in corners]]
+                     for (amplitude, frequency, cycles, codes), cells in grid.items()]) + [""]
+    lines += ["The sweep's file describes its records and its scoring as follows:", ""]
+    lines += [f"- {comment}" for comment in comments[1:]] + [""]
 
     lines += ["### Spectrum of the model's tone", ""]
     if data["tone"] is None:
         lines += [f"The model bench is not in this run at {TONE_CORNER}, so its spectrum is not drawn.", ""]
     else:
-        plot_spectrum(data["tone"], f"model with the decoder RTL at {TONE_CORNER}, {label}", out / "datasheet_spectrum.png")
-        sndr = data["model"].get(TONE_CORNER, {}).get("sndr_db", "no")
+        tone = data["tone"]
+        plot_spectrum(tone.codes, f"model with the decoder RTL at {TONE_CORNER}, {label}, {tone.frequency} Hz at -1 dBFS",
+                      out / "datasheet_spectrum.png")
+        sndr = data["model"][TONE_CORNER]["sndr_db"]
         lines += ["![spectrum of the model's tone](datasheet_spectrum.png)", "",
                   f"Model with the decoder RTL at {TONE_CORNER}, from the model bench in the {label}: "
-                  f"{SCORED_CODES} codes after the first {LEAD_CODES}, 1 kHz at -1 dBFS, Blackman-Harris window, "
-                  f"in dB of a full-scale sine. The bench read {sndr} dB SNDR from the same codes over "
-                  f"{BAND[0]:g} Hz to {BAND[1]:g} Hz.", ""]
+                  f"{tone.codes.size} codes after the first {LEAD_CODES}, a tone of {tone.frequency} Hz ({tone.cycles} "
+                  "cycles in the record) at -1 dBFS, Blackman-Harris window, in dB of a full-scale sine. The bench "
+                  f"read {sndr} dB SNDR from the same codes over {BAND[0]:g} Hz to {BAND[1]:g} Hz, with the in-band "
+                  "bins of the signal and DC lobes counted at the mean density of the other in-band bins.", ""]
     return lines
 
 
@@ -965,15 +1037,16 @@ def gather(run, sweep, partial):
     present = results["cowrie"].present
     dates = sorted({result.date for result in results.values() if result.present})
     oldest = min((run / name).stat().st_mtime for name, result in results.items() if result.present)
+    model = model_logs(run, cowrie) if present else {}
     return {
         "run": run, "partial": partial, "configs": configs, "pending": pending, "results": results,
         "commit": commit, "older": committed is not None and committed > oldest, "dates": dates,
         "label": f"{'partial ' * partial}run of commit {commit}",
         "duty": dc_steps_curves(run, [config for config in configs if results[config["name"]].present]),
-        "model": model_logs(run, cowrie) if present else {},
+        "model": model,
         "model_corners": [corner["name"] for corner in cowrie["corners"]],
         "decoder": decoder_figures(run) if present else None,
-        "tone": tone_codes(run, cowrie) if present else None,
+        "tone": tone_codes(run, cowrie, model) if present else None,
         "sweep": sweep_data, "sweep_path": sweep,
     }
 
