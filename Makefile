@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # the benches' post scripts import the measurement package from here
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build sim mc test pytest signoff layout pictures flow drc lvs pex model sndr-sweep datasheet clean
+.PHONY: all build sim mc test pytest signoff layout pictures flow drc lvs pex model sndr-sweep convert datasheet clean
 
 all: build
 
@@ -124,6 +124,17 @@ sndr-sweep: $(VENV_STAMP)
 	for corner in $(SWEEP_CORNERS); do $(MAKE) model CORNER=$$corner || exit 1; done
 	JOBS=$(JOBS) $(PYTHON) model/sweep.py doc/sndr_sweep.csv \
 	    $(foreach corner,$(SWEEP_CORNERS),$(corner)=build/model/$(corner)/spec/model/$(corner)/model.params)
+
+# A WAV record through the model and the decoder RTL, with the fit at CORNER or PARAMS=FILE. The
+# record is checked first, so that a bad one stops before the fit's transistor runs.
+CONVERT = $(PYTHON) tools/convert.py "$(INPUT)" --gain="$(or $(GAIN),1)" --jobs $(JOBS) --seed $(SEED) \
+    $(if $(CHANNEL),--channel $(CHANNEL)) $(if $(OUTPUT),--output "$(OUTPUT)")
+
+convert: $(VENV_STAMP)
+	@test -n "$(INPUT)" || { echo "make convert needs INPUT=FILE.wav"; exit 1; }
+	$(CONVERT) --check $(if $(PARAMS),--params "$(PARAMS)")
+	$(if $(PARAMS),,$(MAKE) model CORNER=$(CORNER))
+	$(CONVERT) --params "$(or $(PARAMS),$(MODEL_RUN)/model.params)"
 
 # the datasheet and its curves in doc/, from the runs of every configuration under RUN
 RUN ?= build/signoff

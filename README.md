@@ -253,6 +253,50 @@ fitted parameters in `build/model/CORNER/spec/model/CORNER/model.params`. `make 
 whole run of every configuration (as `make test` leaves it) and the sweep's CSV, and stops with a
 message when a part is missing.
 
+### make convert
+
+`make convert INPUT=record.wav CORNER=tt_1v20_27c` runs a WAV record through the real-number model
+and the decoder RTL. It fits the model at the corner through `make model` first, and
+`PARAMS=FILE`, a parameter file that `make model` wrote, skips the fit. Full scale of the WAV
+(±1.0 in a float file, ±32768 in a 16-bit one, and likewise for every depth that scipy reads) is
+±300 mV differential, after `GAIN`, a factor (`GAIN=0.5`) or a number of dB (`GAIN=-6dB`). A
+record of more than one channel needs `CHANNEL=N`, counted from 1. The model's input is the
+record's samples at their own rate, linear between them, with the first sample held before the
+record and the last after it. Input beyond full scale converts and gives OVER codes.
+
+| output | contents |
+|---|---|
+| `build/convert/NAME.wav` | one 16-bit mono sample a code at 8 kS/s, (code − 4096) × 8, so code 0 is −32768, 4096 is 0 and 8191 is 32760 |
+| `build/convert/NAME.png` | the record and the codes in mV on one time axis, each code drawn across its frame, OVER codes marked |
+| printed line | the count of codes, the count of OVER codes and the record's peak in dBFS after the gain |
+
+`OUTPUT=STEM` writes `STEM.wav` and `STEM.png` instead. Sample n of the output is the code of the
+frame from n × 125 us to (n + 1) × 125 us of the record. Each stall beyond full scale leaves one
+frame without a code, which holds the code before it and is counted in the printed line. A file
+that is not a readable WAV, has no samples, or has more than one channel and no `CHANNEL` stops
+before the fit with a message and a non-zero exit, and nothing is written.
+
+The record is split into `JOBS` pieces (4, and at most the cores that `nproc` gives) that run side
+by side, because the decoder's 256 MHz clock costs about 1.4 CPU s a simulated ms (6.7 s for a
+4.8 ms run of the model bench, on a lightly loaded machine). Each piece is a
+run of its own, with reset released at 1 us and four lead-in frames of the record (or of its held
+first sample) before its first kept frame. The record's time is shifted in each piece by a whole
+number of frames, so the piece's frame grid, which starts at its release, falls on the record's
+with the clock in the same phase. A code is placed on a frame by the time it leaves the decoder,
+just after the second tick from that frame's own, or one frame earlier for a code sent by a
+time-out. Each piece keeps the codes of its own frames and the pieces' codes are joined in order.
+The model's noise is seeded by `SEED` (7) in the first piece and by `SEED` plus its index in the
+others.
+
+The first piece gives exactly the codes of one long run. The others cannot, even without noise,
+because the limit cycle's phase never settles to the input (the loop shifted in time is still a
+solution), so a piece keeps the phase at which it started. Their codes differ from one run's as
+much as a change of seed moves them. For `tests/cases/convert/tone.wav` (1 kHz at −6 dBFS, 32
+codes) and the tests' parameters fitted at tt_1v20_27c, the second of two pieces differed from
+one run by up to 8 codes (3.05 rms) over its 16 codes, and one run with seed 8 differed from seed 7
+by up to 6 codes (2.59 rms) over all 32. With the noise off, the second piece still differed by up
+to 7 codes (2.94 rms). These are runs of `tools/convert.py`, real-number model.
+
 ## Tools
 
 | tool | use |
@@ -284,6 +328,7 @@ scipy, matplotlib, pytest and klayout, and every recipe runs with that venv firs
 | `signoff/` | the locked limits, the configurations, the headroom rows that `cowrie.toml` and `crossings.toml` both include (`headroom.rows.toml`), and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds test inputs that the project writes, and `tests/faults/` the planted faults |
 | `tools/` | `datasheet.py`, the generator of the datasheet; `clock_lock.py`, how often a steady input meets a clock-locked period, for an ideal modulator with and without the white noise floor |
+| `tools/convert.py` | the converter of `make convert`, which runs a WAV record through the model and the decoder RTL (its test records and their generator are in `tests/cases/convert/`) |
 | `doc/` | the datasheet and its curves (generated), the SNDR sweep's CSV (generated), design notes, the design review and the layout pictures |
 
 ## CPU time
