@@ -26,6 +26,8 @@ MODEL_DC_STOP = 60e-6
 MODEL_DC_SETTLE = 20e-6
 # loop delay fitted until the model's period at zero input is within this of the transistors'
 PERIOD_TOLERANCE = 1e-5
+# the comparator's delay block runs, as fractions of the integrator's slope at zero input
+DELAY_SLOPES = {"slow": 0.5, "fast": 1.9}
 DELAY_ITERATIONS = 8
 MODEL_SOURCES = ["model/cowrie_model.sv", "model/cowrie_model_bench.sv", "rtl/cowrie_decoder.sv"]
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", re.M)
@@ -87,22 +89,31 @@ def fit(folder):
     hysteresis = comparator["hysteresis_mv"] * 1e-3
     centre = comparator["hysteresis_centre_mv"] * 1e-3
 
-    # the comparator's switching points at the integrator's own slope at zero input
+    # the comparator's switching points at the slowest and fastest slopes of the integrator's output
+    # at +-50% of full scale and beyond, about half and twice its slope at zero input; the
+    # comparator is faster at a steeper slope
     slope = network["vref_v"] / (rf * network["capacitance_f"])
-    switching = block_run(
-        folder / "delay",
-        "benches/model_delay.sp",
-        ["switch_up_v", "switch_down_v", "dac_delay_rise_s", "dac_delay_fall_s"],
-        {".param slope=1.2e6": f".param slope={slope:.6g}"},
-        transient=True,
-    )
-    comparator_delay = 0.5 * (
-        (switching["switch_up_v"] - (centre + hysteresis / 2)) / slope
-        + ((centre - hysteresis / 2) - switching["switch_down_v"]) / slope
-    )
-    dac_delay = 0.5 * (switching["dac_delay_rise_s"] + switching["dac_delay_fall_s"])
-    if comparator_delay <= 0 or dac_delay <= 0:
-        raise FitError(f"delays of {comparator_delay:.3g} s and {dac_delay:.3g} s from the delay run")
+    delays = {}
+    for name, factor in DELAY_SLOPES.items():
+        switching = block_run(
+            folder / f"delay_{name}",
+            "benches/model_delay.sp",
+            ["switch_up_v", "switch_down_v", "dac_delay_rise_s", "dac_delay_fall_s"],
+            {".param slope=1.2e6": f".param slope={slope * factor:.6g}"},
+            transient=True,
+        )
+        delays[name] = (
+            (switching["switch_up_v"] - (centre + hysteresis / 2)) / (slope * factor),
+            ((centre - hysteresis / 2) - switching["switch_down_v"]) / (slope * factor),
+            0.5 * (switching["dac_delay_rise_s"] + switching["dac_delay_fall_s"]),
+        )
+    (rise_low, fall_low, dac_low), (rise_high, fall_high, dac_high) = delays["slow"], delays["fast"]
+    dac_delay = 0.5 * (dac_low + dac_high)
+    if min(rise_low, fall_low, rise_high, fall_high) <= 0 or dac_delay <= 0:
+        raise FitError(f"comparator delays {delays} from the delay runs")
+    # at the slope of zero input, linear in the log of the slope as the model takes it
+    position = np.log(1 / DELAY_SLOPES["slow"]) / np.log(DELAY_SLOPES["fast"] / DELAY_SLOPES["slow"])
+    comparator_delay = 0.5 * (rise_low + fall_low + (rise_high + fall_high - rise_low - fall_low) * position)
 
     # the op-amp's offset appears across the input and the feedback resistors alike
     parameters = {
@@ -115,11 +126,22 @@ def fit(folder):
         "gbw_hz": amplifier["gbw_mhz"] * 1e6,
         "hysteresis_v": hysteresis,
         "threshold_centre_v": centre,
-        "delay_s": comparator_delay + dac_delay,
+        "delay_s": dac_delay,
         "offset_v": offset["summing_offset_v"] * (1 + network["ri_ohm"] / rf),
         "noise_density_v": noise["vn_uvrms"] * 1e-6 / np.sqrt(BAND[1] - BAND[0]),
+        "comparator_slope_low_v_per_s": slope * DELAY_SLOPES["slow"],
+        "comparator_slope_high_v_per_s": slope * DELAY_SLOPES["fast"],
+        "comparator_rise_low_s": rise_low,
+        "comparator_rise_high_s": rise_high,
+        "comparator_fall_low_s": fall_low,
+        "comparator_fall_high_s": fall_high,
     }
     return parameters, comparator_delay, dac_delay
+
+
+def loop_delay(parameters, comparator_delay):
+    """The whole loop delay at zero input: the comparator's, the rest and the op-amp's 1/(2 pi GBW)."""
+    return comparator_delay + parameters["delay_s"] + 1 / (2 * np.pi * parameters["gbw_hz"])
 
 
 def write_parameters(path, parameters):
@@ -180,8 +202,9 @@ def model_dc(folder, name, params, level):
 
 
 def fit_loop_delay(folder, parameters, frequency):
-    """The loop delay that gives the model the transistors' period at zero input, by the secant method
-    from the block runs' delay. Each nanosecond of delay adds about 4 ns to the period."""
+    """The rest of the loop delay (delay_s, beside the comparator's) that gives the model the
+    transistors' period at zero input, by the secant method from the DAC's delay. Each nanosecond of
+    delay adds about 4 ns to the period."""
     quiet = dict(parameters, noise_density_v=0.0)
     target = 1 / frequency
 
@@ -266,7 +289,10 @@ def main():
     print(f"fit_hysteresis_mv = {parameters['hysteresis_v'] * 1e3:.2f}")
     print(f"fit_comparator_delay_ns = {comparator_delay * 1e9:.3f}")
     print(f"fit_dac_delay_ns = {dac_delay * 1e9:.3f}")
-    print(f"fit_loop_delay_ns = {(parameters['delay_s'] + 1 / (2 * np.pi * parameters['gbw_hz'])) * 1e9:.3f}")
+    for name, end in (("slow", "low"), ("fast", "high")):
+        mean = 0.5 * (parameters[f"comparator_rise_{end}_s"] + parameters[f"comparator_fall_{end}_s"])
+        print(f"fit_comparator_delay_{name}_ns = {mean * 1e9:.3f}")
+    print(f"fit_loop_delay_ns = {loop_delay(parameters, comparator_delay) * 1e9:.3f}")
     print(f"fit_offset_uv = {parameters['offset_v'] * 1e6:.3g}")
     print(f"fit_noise_nv = {parameters['noise_density_v'] * 1e9:.2f}")
 

@@ -8,7 +8,8 @@
 //   u(t)    = full_scale (level(t) + amplitude sin(2 pi f t + phase)) + w(t)
 //   k       = (1/ri + 1/rf) / (a0 C)                      leak of a finite-gain integrator
 //   mod rises once x has risen through centre + h/2, and falls once x has fallen through
-//   centre - h/2, each a loop delay later (comparator and DAC, plus 1/(2 pi gbw) of the op-amp)
+//   centre - h/2, each a loop delay later: the comparator's delay at the slope of x, the rest of
+//   the loop (DAC) and 1/(2 pi gbw) of the op-amp
 //
 // x is the differential integrator output as the comparator reads it (outn - outp). While mod is
 // low the DAC feeds +(vrefp - vrefn)/rf_low into the summing nodes, and while it is high
@@ -28,6 +29,10 @@ module cowrie_model (
     // fitted parameters
     real ri, rf_low, rf_high, vref, capacitance, a0, gbw;
     real hysteresis, centre, delay, offset, noise_density;
+
+    // comparator delay at two slopes of x for each edge of mod, linear in the log of the slope
+    // between them and held beyond; without them the whole loop delay is in delay
+    real slope_low, slope_high, rise_low, rise_high, fall_low, fall_high;
 
     // stimulus, in fractions of the nominal 300 mV full scale
     real step_time[$], step_level[$];
@@ -226,6 +231,7 @@ module cowrie_model (
         if (file == 0) $fatal(1, "cowrie_model: cannot open parameters %s", path);
         ri = -1; rf_low = -1; rf_high = -1; vref = -1; capacitance = -1; a0 = -1; gbw = -1;
         hysteresis = -1; centre = 0; delay = -1; offset = 0; noise_density = -1;
+        slope_low = 0; slope_high = 0; rise_low = 0; rise_high = 0; fall_low = 0; fall_high = 0;
         while ($fgets(line, file)) begin
             // blank lines and comments that begin with "# " are skipped
             name  = "";
@@ -245,6 +251,12 @@ module cowrie_model (
                 "delay_s":            delay = value;
                 "offset_v":           offset = value;
                 "noise_density_v":    noise_density = value;
+                "comparator_slope_low_v_per_s":  slope_low = value;
+                "comparator_slope_high_v_per_s": slope_high = value;
+                "comparator_rise_low_s":  rise_low = value;
+                "comparator_rise_high_s": rise_high = value;
+                "comparator_fall_low_s":  fall_low = value;
+                "comparator_fall_high_s": fall_high = value;
                 default: $fatal(1, "cowrie_model: unknown parameter %0s in %s", name, path);
             endcase
         end
@@ -252,7 +264,23 @@ module cowrie_model (
         if (ri <= 0 || rf_low <= 0 || rf_high <= 0 || vref <= 0 || capacitance <= 0 || a0 <= 0
             || gbw <= 0 || hysteresis <= 0 || delay < 0 || noise_density < 0)
             $fatal(1, "cowrie_model: a parameter is missing or out of range in %s", path);
+        if ((slope_low != 0 || slope_high != 0 || rise_low != 0 || rise_high != 0 || fall_low != 0 || fall_high != 0)
+            && (slope_low <= 0 || slope_high <= slope_low || rise_low < 0 || rise_high < 0 || fall_low < 0
+                || fall_high < 0))
+            $fatal(1, "cowrie_model: the comparator's delays need two slopes, low then high, and four delays in %s",
+                   path);
     endtask
+
+    function automatic real comparator_delay(input real slope, input logic rising);
+        real position;
+        if (slope_low <= 0.0) return 0.0;
+        if (slope < 0.0) slope = -slope;
+        if (slope <= slope_low)       position = 0.0;
+        else if (slope >= slope_high) position = 1.0;
+        else                          position = $ln(slope / slope_low) / $ln(slope_high / slope_low);
+        comparator_delay = rising ? rise_low + (rise_high - rise_low) * position
+                                  : fall_low + (fall_high - fall_low) * position;
+    endfunction
 
     task automatic read_waveform(input string path);
         integer file, count;
@@ -367,7 +395,8 @@ module cowrie_model (
             t_last_cross = t_cross;
 
             // the feedback turns a loop delay after the crossing
-            t_switch = t_cross + loop_delay;
+            x        = mod ? centre - 0.5 * hysteresis : centre + 0.5 * hysteresis;
+            t_switch = t_cross + loop_delay + comparator_delay(slope_at(t_cross, x, level, mod), !mod);
             advance(t_cross, mod ? centre - 0.5 * hysteresis : centre + 0.5 * hysteresis, t_switch, mod, x_switch);
             #((t_switch * 1e9) - $realtime);
             mod = ~mod;

@@ -179,3 +179,43 @@ def test_missing_waveform_fails(executable, tmp_path):
     result, _ = simulate(executable, tmp_path, IDEAL, "waveform absent.txt\n")
     assert result.returncode != 0 or "FATAL" in result.stdout
     assert "cannot open waveform" in result.stdout + result.stderr
+
+
+SLOPED = dict(
+    IDEAL,
+    delay_s=0.0,
+    comparator_slope_low_v_per_s=1e6,
+    comparator_slope_high_v_per_s=2e6,
+    comparator_rise_low_s=30e-9,
+    comparator_rise_high_s=20e-9,
+    comparator_fall_low_s=28e-9,
+    comparator_fall_high_s=18e-9,
+)
+
+
+def sloped_delay(slope, low, high):
+    position = np.clip(np.log(slope / 1e6) / np.log(2.0), 0.0, 1.0)
+    return low + (high - low) * position
+
+
+@pytest.mark.parametrize("level", [0.2, -0.5, 0.0])
+def test_comparator_delay_follows_the_slope(executable, tmp_path, level):
+    # x rises at S (1 + level) and falls at S (1 - level); each half period crosses the hysteresis
+    # and the overshoot of the other edge, then runs on for its own delay
+    _, edges = simulate(executable, tmp_path, SLOPED, f"level 0 {level}\n", stop=60e-6)
+    slope = 0.3 / (200e3 * 1e-12)
+    up, down = slope * (1 + level), slope * (1 - level)
+    rise = sloped_delay(up, 30e-9, 20e-9)
+    fall = sloped_delay(down, 28e-9, 18e-9)
+    period = 0.2 / up + 0.2 / down + fall * (1 + down / up) + rise * (1 + up / down) + 4 / (2 * np.pi * 1e15)
+    duty, frequency = duty_and_frequency(edges)
+    assert frequency == pytest.approx(1 / period, rel=1e-6)
+    assert duty == pytest.approx((1 + level) / 2, abs=1e-6)
+
+
+def test_comparator_delay_needs_both_slopes(executable, tmp_path):
+    parameters = dict(SLOPED)
+    del parameters["comparator_slope_high_v_per_s"]
+    result, _ = simulate(executable, tmp_path, parameters, "level 0 0\n")
+    assert result.returncode != 0 or "FATAL" in result.stdout
+    assert "two slopes" in result.stdout + result.stderr

@@ -125,7 +125,9 @@ FIT_NAMES = {
     "fit_a0_db": ("op-amp DC gain", "dB"),
     "fit_gbw_mhz": ("op-amp unity-gain frequency", "MHz"),
     "fit_hysteresis_mv": ("comparator hysteresis", "mV"),
-    "fit_comparator_delay_ns": ("comparator delay", "ns"),
+    "fit_comparator_delay_ns": ("comparator delay at the slope of zero input", "ns"),
+    "fit_comparator_delay_slow_ns": ("comparator delay at half that slope", "ns"),
+    "fit_comparator_delay_fast_ns": ("comparator delay at 1.9 times that slope", "ns"),
     "fit_dac_delay_ns": ("DAC delay", "ns"),
     "fit_loop_delay_ns": ("loop delay, fitted to the period at zero input", "ns"),
     "fit_offset_uv": ("input-referred offset", "uV"),
@@ -898,8 +900,9 @@ def extra_section(data):
         found = {name for figures in logs.values() for name in figures if name.startswith("fit_")}
         names = list(FIT_NAMES) + sorted(found - set(FIT_NAMES))
         lines += ["The model bench fits these parameters at each corner from block runs of the extracted core. "
-                  "The comparator's and the DAC's delay from those runs are the starting point of the loop delay, "
-                  "which is then fitted to the period of the whole extracted modulator at zero input. The runs "
+                  "The comparator's delay is taken at two slopes of its input ramp and follows the slope of the "
+                  "integrator's output between them, and the rest of the loop delay, from the DAC's delay on, is "
+                  "fitted to the period of the whole extracted modulator at zero input. The runs "
                   "hold no mismatch, so the offset is that of a symmetric core; the offset row's 30 mismatch "
                   "samples give its spread.", ""]
         lines += _table(["parameter", "unit", *logs],
