@@ -75,12 +75,17 @@ def length(deck):
     return float(number) * SCALE.get(suffix, 1.0)
 
 
-def source(density, length, index):
-    """The placeholder's replacement: a PWL source of `length` seconds holding white noise of
-    `density` (V/sqrt(Hz), one-sided), from the seed (SEED, index)."""
+def samples(density, length, index):
+    """Times (s) and values (V) of white noise of `density` (V/sqrt(Hz), one-sided) over `length`
+    seconds, one sample every STEP, from the seed (SEED, index)."""
     rng = np.random.default_rng([SEED, index])
     count = int(np.ceil(length / STEP)) + 1
-    samples = rng.normal(0.0, density / np.sqrt(2 * STEP), count)
-    pairs = [f"{k * STEP * 1e9:.0f}n {value:.4e}" for k, value in enumerate(samples)]
-    lines = [" ".join(pairs[start : start + 8]) for start in range(0, count, 8)]
+    return np.arange(count) * STEP, rng.normal(0.0, density / np.sqrt(2 * STEP), count)
+
+
+def source(density, length, index):
+    """The placeholder's replacement: a PWL source holding samples(density, length, index)."""
+    times, values = samples(density, length, index)
+    pairs = [f"{time * 1e9:.0f}n {value:.4e}" for time, value in zip(times, values)]
+    lines = [" ".join(pairs[start : start + 8]) for start in range(0, len(pairs), 8)]
     return "vnoise nz 0 pwl(\n+ " + "\n+ ".join(lines) + " )\n"
