@@ -116,8 +116,8 @@ model: build layout $(VENV_STAMP)
 	test -s $(MODEL_RUN)/model.params
 	@echo "fitted parameters: $(MODEL_RUN)/model.params"
 
-# ss_1v14_0c gave the lowest SNDR of the five corners in the model bench (signoff sim of every corner, design notes)
-SWEEP_CORNERS := tt_1v20_27c ss_1v14_0c
+# ff_1v26_0c gave the lowest SNDR of the five corners in the model bench (signoff sim of every corner, design notes)
+SWEEP_CORNERS := tt_1v20_27c ff_1v26_0c
 JOBS ?= 4
 
 sndr-sweep: $(VENV_STAMP)
