@@ -241,7 +241,7 @@ def main():
     compile_model(folder)
     transistors, reruns = transistor_duties(folder)
 
-    # the block runs' delay misses part of the loop's, so the delay is fitted from the period at zero input
+    # the block runs miss part of the loop delay, so its rest is fitted from the period at zero input
     parameters = fit_loop_delay(folder, blocks, transistors["zero"][1])
     write_parameters(folder / "model.params", parameters)
     write_parameters(folder / "model_noiseless.params", dict(parameters, noise_density_v=0.0))

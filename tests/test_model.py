@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.model import FitError, figures
+from benches.model import FitError, compile_model, figures, fit_loop_delay
 from cowrie_meas.edges import duty_frequency
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -219,3 +219,14 @@ def test_comparator_delay_needs_both_slopes(executable, tmp_path):
     result, _ = simulate(executable, tmp_path, parameters, "level 0 0\n")
     assert result.returncode != 0 or "FATAL" in result.stdout
     assert "two slopes" in result.stdout + result.stderr
+
+
+def test_fit_loop_delay_finds_the_period(tmp_path, monkeypatch):
+    # the period of an ideal modulator with 20 ns of loop delay, fitted from a start at 5 ns
+    monkeypatch.chdir(ROOT)
+    compile_model(tmp_path)
+    slope = 0.3 / (200e3 * 1e-12)
+    period = 2 * 0.2 / slope + 4 * (20e-9 + 1 / (2 * np.pi * 1e15))
+    fitted = fit_loop_delay(tmp_path, dict(IDEAL, delay_s=5e-9), 1 / period)
+    assert fitted["delay_s"] == pytest.approx(20e-9, rel=1e-3)
+    assert fitted["noise_density_v"] == IDEAL["noise_density_v"]
