@@ -308,13 +308,105 @@ Icarus reads the model's files into vectors
    vector and finds a crossing in a task.
 
 Model limit cycle a few percent above the transistors'
-   At every corner the model's limit cycle lies 3% to 4% above the transistors' at zero input
+   At every corner the model's limit cycle lay 3% to 4% above the transistors' at zero input
    (2.1559 against 2.0886 MHz at tt_1v20_27c, 3.0176 against 2.9042 MHz at ff_1v26_85c, in a
    ``signoff sim`` of the model bench at every corner on the tree of commit bc175da). The loop delay
-   is fitted from the comparator driven through 1 kOhm by a ramp at the integrator's slope, plus the
-   DAC's delay and 1/(2 pi GBW) for the op-amp, and the op-amp's own step at each switching of the
-   DAC is not modelled. Which part is short was not measured. The duty cycle, which the model rows
-   judge, does not depend on the loop delay, and agreed within 0.052% of full scale.
+   was the comparator's, driven through 1 kOhm by a ramp at the integrator's slope, plus the DAC's
+   delay and 1/(2 pi GBW) for the op-amp: 30.65 ns at tt_1v20_27c. The period at zero input needs
+   34.39 ns, so about 3.7 ns of the loop (the op-amp's step at each switching of the DAC, and the
+   comparator's kick on the integrator's outputs, neither of which the block runs hold) was
+   missing. The rest of the loop delay beside the comparator's is now fitted, by the secant
+   method from the DAC's delay, until the model's period at zero input is within 1e-5 of the
+   transistors'. The zero-input frequency is therefore no longer a compared figure, and the model
+   bench compares the frequency at -50% and +50% of full scale instead.
+
+Comparator delay against the integrator's slope
+   With the loop delay fitted at zero input, the model's frequency still lay 0.37% to 0.81%
+   below the transistors' at -50% and +50% of full scale (1.5692 against 1.5801 MHz at -50% and
+   1.5692 against 1.5754 MHz at +50% at tt_1v20_27c, 0.81% at -50% at ss_1v14_0c, in a
+   ``signoff sim`` of the model bench at every corner on the tree of commit 6b528e6). An input
+   makes one slope of the integrator's output steeper and the other shallower, and the comparator
+   is faster at a steeper slope. Its delay block run at tt_1v20_27c, repeated at other slopes,
+   gave 29.2, 25.67, 23.52 and 22.35 ns on a rising edge at 0.5, 1, 1.5 and 1.89 times the slope
+   at zero input, and about 0.7 ns less on a falling edge. Each edge's delay is weighted by the
+   ratio of the two slopes in the period, so these delays predict the transistors' frequency
+   0.78% above a fixed delay at -50% and 0.42% above at +50%, against 0.69% and 0.40% measured.
+   The model now takes the comparator's delay on each edge from block runs at 0.5 and 1.9 times
+   the slope at zero input, linear in the log of the slope at the crossing between them and held
+   beyond (the law read 25.63 and 23.54 ns at 1 and 1.5 times the slope, within 0.04 ns of the
+   runs). On the tree of commit 06609c7 the frequency at -50% and +50% agreed within 0.058% and
+   0.007% at tt_1v20_27c and within 0.198% at every corner.
+
+Closed form over short steps
+   The integrator's state was written as F(t) + (x0 - F(t0)) exp(-k tau), with F the forced
+   response. F holds (VREFP - VREFN)/(Rf C k), about 250 V for the kit's op-amp and 1.5e8 V for the
+   near-ideal op-amp of the model's tests, so over the 5 to 20 ns pieces of a recorded waveform the
+   change of the state was lost to rounding. A tone given as a waveform with 5 ns points drifted
+   0.13 ns from the closed-form tone in 70 us. The state is now written as x0 plus its change,
+   with 1 - exp(-k tau) from its series where k tau is small, and the same tone agrees within
+   0.2 ps (3 ps with 20 ns points, the error of the linear interpolation).
+
+SNDR from one record at fs/8
+   The model bench scored 256 codes of a 1000 Hz tone, 32 cycles in the record, so an error that
+   repeats every eight codes lands on the tone and its harmonics, and it left the 17 in-band bins
+   of the DC and signal lobes out of the noise, which reads about 0.6 dB high at 256 codes. The
+   bench now scores 1024 codes of a tone of 127 cycles (992.1875 Hz) and counts the excluded
+   in-band bins at the mean density of the others. A test on 400 records of 256 codes with
+   Gaussian noise of known power reads the new count within 0.03 dB and the old one 0.59 dB high.
+   One record of 256 codes scattered by 0.68 dB in that test, and one of 1024 codes is expected to
+   scatter by about half that, so a corner's figure is still one draw of that scatter. In the CI
+   run of commit 3b35ca1 the row read 64.62, 65.06, 65.13, 63.02 and 63.20 dB at tt_1v20_27c,
+   ss_1v14_0c, ss_1v14_85c, ff_1v26_0c and ff_1v26_85c, against 64.93, 63.42, 65.14, 64.19 and
+   64.68 dB with the old record and count in the CI run of commit 7c1e95f. The lowest corner moved
+   from ss_1v14_0c to ff_1v26_0c, and ``make sndr-sweep`` now fits tt_1v20_27c and ff_1v26_0c.
+
+Tone codes against the transistors
+   The tone bench runs the model, fitted at its corner, on the bench's own input (the tone and the
+   same noise samples, with the model's noise off) and compares its 20 codes with the transistors'.
+   Both decoders count clocks, and each sampled edge of a window is off by a fraction of a clock
+   that is uniform in the long run, so a window of n modulator periods carries n/6 clocks squared
+   of error in N_high and (8192/32000)^2 n/6 LSB squared in its code. A tone of amplitude A (as a
+   fraction of full scale) runs the modulator at f0 (1 - A^2/2) on average, n = 125 us times that.
+   Two decoders add, and the rounding of each code adds 1/12 LSB squared. At the top of the
+   limit-cycle row, 3.5 MHz, and A = 0.891, n is 264 and the difference of two codes has 2.44 LSB
+   rms; the rms of 20 such differences exceeds 3.34 LSB once in a hundred (chi-squared with 20
+   degrees of freedom), so the row's limit is 3.4 LSB. At tt_1v20_27c (2.0886 MHz) the same sum
+   gives 1.90 LSB rms.
+
+Transistor tone below the model's
+   The transistor tone at tt_1v20_27c read 61.25 dB over its 20 codes, and the model scored the
+   same way read 64.58 dB on average over 36 records of its own noise (design review, "Review of
+   the model, the logic and the matched comparator", finding 33). The cause is the decoder's
+   clock quantization, which one record of 20 codes does not average, and no missing effect in
+   the model. The four segments of that tone run (the decks of a ``signoff sim`` on commit
+   0002a69) were run again with mod and the integrator's outputs saved, and gave the same codes.
+   Over their 24 windows the duty of the analog waveform differs from the mean of the input over
+   the same window by 0.49 LSB rms once gain and offset are fitted, and the model's by 0.56 LSB
+   on the same input. The clocked count differs from the analog duty by 1.86 LSB rms, where the
+   random-edge estimate above gives 1.32 LSB. The two largest code errors of the record (-5.23
+   and +4.25 LSB, on neighbouring windows) are counts 19 clocks short and 14 clocks long of the
+   analog high time; the decoder counted exactly what the clock sampled (within one clock). The
+   model (tree of commit 6b528e6, fitted at tt_1v20_27c) was run on the same input with the limit
+   cycle started at 24 phases: its count error over the same windows was 1.03 to 1.98 LSB rms
+   (mean 1.31), and the 20-code SINAD 61.36 to 66.82 dB (mean 64.59, sigma 1.42), so the
+   transistor record lies at the 96th percentile of the quantization error. With the model's own
+   white noise of 357 nV/rtHz in place of the bench's 126 nV/rtHz floor the same 24 phases read
+   64.26 dB on average, so the extra dither of the model's noise does not explain the gap either.
+   Code by code, the transistors' codes and the model's differed by 2.72 LSB rms (6 LSB at most)
+   in a ``signoff sim`` of the tone bench at tt_1v20_27c on the tree of commit 6b528e6 with the
+   bench's comparison, where the model read 63.82 dB on the same input. The SNDR row rests on a
+   model that misses no effect found here, and its 1024 codes average the quantization that a
+   20-code record does not.
+
+A long record cannot be joined exactly from pieces
+   ``make convert`` runs a long record as pieces side by side, because the decoder's clock costs
+   about 1.4 CPU s a simulated ms in Icarus. The pieces were meant to give the codes of one long
+   run after a few lead-in frames, but the limit cycle never forgets its phase: the loop shifted
+   in time is still a solution. Two noiseless runs of the fitted model, one started 8 frames after
+   the other, kept their edges about 15% of a period apart for 5 ms. A piece therefore gives codes
+   that differ from one long run's as a change of seed does (up to 8 codes, 3.05 rms, over 16
+   codes of a 1 kHz tone at -6 dBFS, against 6 codes and 2.59 rms between seeds 7 and 8), and
+   only the first piece matches exactly.
 
 Halved integrating capacitor in the model
    With the planted fault's patch applied to a copy of commit bc175da, the model bench at

@@ -35,10 +35,11 @@ VINN ---[R]----+ sum     |->| opamp, C  |----------->| comparator |------>| deco
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 7c1e95f on 2026-12-22,
-with an empty HOME, in a folder whose name has capital letters. Every configuration ended SIGNOFF
-PASS, and `signoff/pending` is empty. No run stopped, so no run was rerun (186 runner calls printed
-reruns = 0). The datasheet (`doc/datasheet.md`) is generated from the same run.
+Every figure below comes from one `.ci/run` on a clean clone of commit 3b35ca1, started on
+2026-12-22, with an empty HOME, in a folder whose name has capital letters. Every configuration
+ended SIGNOFF PASS, and `signoff/pending` is empty. No run stopped, so no run was rerun (192 runner
+calls printed reruns = 0 or segment_reruns = 0). The datasheet (`doc/datasheet.md`) is generated
+from the same run.
 
 The channel and tone runs carry the circuit's white input-referred noise, as silicon does and a
 transient run's devices do not: a seeded source of the lowest input-referred density that a
@@ -67,21 +68,38 @@ Rows of the specification (`signoff/cowrie.toml`, five corners):
 | start-up bias | at least 0.5 uA | 3.686 uA | ss_1v14_0c | 3.19 uA | extracted core |
 | channel code INL | at most 0.2% FS | 0.0435% | tt_1v20_27c | 0.1565% | extracted core, with the noise floor |
 | tone SINAD, 1 kHz at -1 dBFS, 20 codes | at least 58 dB | 61.25 dB | tt_1v20_27c | 3.25 dB | extracted core, with the noise floor |
-| SNDR, 1 kHz at -1 dBFS, 256 codes | at least 58 dB (stretch 64) | 63.42 dB | ss_1v14_0c | 5.42 dB | model fitted to the extracted core |
-| model against transistors, duty at -50% | at most 0.25% FS | 0.0252% | ff_1v26_85c | 0.225% | model against the extracted core |
-| model against transistors, duty at zero | at most 0.25% FS | 0.019% | ss_1v14_85c | 0.231% | model against the extracted core |
-| model against transistors, duty at +50% | at most 0.25% FS | 0.0516% | ff_1v26_85c | 0.198% | model against the extracted core |
+| SNDR, 992.1875 Hz at -1 dBFS, 1024 codes | at least 58 dB (stretch 64) | 63.02 dB | ff_1v26_0c | 5.02 dB | model fitted to the extracted core |
+| model against transistors, duty at -50% | at most 0.25% FS | 0.0239% | ff_1v26_85c | 0.226% | model against the extracted core |
+| model against transistors, duty at zero | at most 0.25% FS | 0.0192% | ss_1v14_85c | 0.231% | model against the extracted core |
+| model against transistors, duty at +50% | at most 0.25% FS | 0.0504% | ff_1v26_85c | 0.200% | model against the extracted core |
 | decoder bench failures | at most 0 | 0 | no process corner | | RTL in Icarus |
 | decoder unknown outputs after reset | at most 0 | 0 | no process corner | | RTL in Icarus |
 | decoder setup slack at 256 MHz, 5% derate | at least 0 ns | 0.3 ns | slow Liberty | 0.3 ns | routed decoder (OpenROAD) |
 | decoder hold slack, 5% derate | at least 0 ns | 0.1164 ns | fast Liberty | 0.1164 ns | routed decoder (OpenROAD) |
 | decoder detailed-route violations | at most 0 | 0 | | | routed decoder (OpenROAD) |
 
-The SNDR row read 64.93 dB at tt_1v20_27c, 63.42 dB at ss_1v14_0c, 65.14 dB at ss_1v14_85c,
-64.19 dB at ff_1v26_0c and 64.68 dB at ff_1v26_85c, so the 64 dB stretch row is missed at
-ss_1v14_0c only. The model's limit cycle runs 2.8% to 3.9% faster than the transistors' (2.1559
-against 2.0886 MHz at tt_1v20_27c, 3.0176 against 2.9042 MHz at ff_1v26_85c), a figure without a
-row. The routed decoder has 2547 standard cells (44,857 um2 without fill) on a die of 352.3 um
+The SNDR row is one record of 1024 codes of a 992.1875 Hz tone (127 cycles) a corner, with the
+excluded bins counted at the mean noise density, from a model whose loop delay is fitted to the
+transistors' period and whose comparator delay follows the slope (Model, below). It read:
+
+| corner | this run | CI run of commit 7c1e95f (256 codes at 1000 Hz, excluded bins not counted) |
+|---|---|---|
+| tt_1v20_27c | 64.62 dB | 64.93 dB |
+| ss_1v14_0c | 65.06 dB | 63.42 dB |
+| ss_1v14_85c | 65.13 dB | 65.14 dB |
+| ff_1v26_0c | 63.02 dB | 64.19 dB |
+| ff_1v26_85c | 63.20 dB | 64.68 dB |
+
+The 64 dB stretch row is missed at ff_1v26_0c and ff_1v26_85c. One 1024-code record is expected to
+scatter by about a third of a dB with the noise seed and the limit cycle's phase (a 256-code record
+scattered by 0.68 dB in the measurement's test), so the order of the corners within that is not a
+finding. The model's frequency agrees with the transistors' within 0.198% at -50% and +50% of full
+scale at every corner (rows below). On the tone bench's own input the model read 66.95 dB where
+the transistors read 61.25 dB over the same 20 codes, and the codes differed by 2.39 LSB rms, at
+most 5 LSB. The gap is the decoder's clock quantization, which 20 codes do not average (design
+notes, "Transistor tone below the model's").
+
+The routed decoder has 2547 standard cells (44,857 um2 without fill) on a die of 352.3 um
 square, and the flow's power report gives 10.1 mW at the slow and 15.5 mW at the fast Liberty
 corner at 256 MHz, with OpenSTA's default activity (every input toggling 0.1 times a clock), an
 estimate of the digital supply, which the specification's power row does not count.
@@ -120,6 +138,9 @@ and greatest sample over its corners, each of 30 fixed-seed samples:
 | replica loop phase margin, crossings | at least 55 degrees | 79.77 | ff_wcs_1v26_0c | 24.8 | schematic (bias cell) |
 | DAC switch path, DC, pins at 0.5 V | at most 1000 Ohm | 912.9 Ohm | ss_bcs_1v14_85c | 87 Ohm | schematic (DAC) |
 | op-amp unity-gain frequency in place | at least 25 MHz | 27.81 MHz | ss_1v14_85c | 2.81 MHz | extracted op-amp |
+| model against transistors, frequency at -50% | at most 1% | 0.178% | ff_1v26_85c | 0.822% | model against the extracted core |
+| model against transistors, frequency at +50% | at most 1% | 0.198% | ff_1v26_85c | 0.802% | model against the extracted core |
+| tone codes, model against transistors, 20 codes | at most 3.4 LSB rms | 2.39 LSB | tt_1v20_27c | 1.01 LSB | model against the extracted core |
 
 The headroom rows and the comparator tail at the -1 dBFS peaks hold at all five corners and three
 crossings; the table gives the least over all eight. The limit cycle's mismatch samples span
@@ -154,11 +175,13 @@ so the model writes the integrator's differential output x in closed form,
     I_fb = +(VREFP - VREFN) / Rf_low while mod is low, -(VREFP - VREFN) / Rf_high while it is high
 
 and solves each crossing of centre ± h/2 by Newton's method from the straight line. mod changes a
-loop delay later: the comparator's and the DAC's delay plus 1/(2 pi GBW) of the op-amp. Only mod's
-edges advance simulation time, and only the decoder runs on the 256 MHz clock. The input-referred
-noise moves each crossing by a Gaussian step of the integrated noise since the last crossing
-(variance en^2/2 times the interval, over (Ri C)^2) divided by the slope, from a fixed seed. The
-input u(t) is a list of DC levels and a tone.
+loop delay later: the comparator's delay at the slope of x at the crossing, the rest of the loop
+(the DAC's delay and what the block runs miss) and 1/(2 pi GBW) of the op-amp. Only mod's edges
+advance simulation time, and only the decoder runs on the 256 MHz clock. The input-referred noise
+moves each crossing by a Gaussian step of the integrated noise since the last crossing (variance
+en^2/2 times the interval, over (Ri C)^2) divided by the slope, from a fixed seed. The input u(t)
+is the sum of DC levels, a tone and a recorded waveform (time and voltage pairs, linear between
+them, `waveform FILE` in the stimulus file).
 
 Each parameter comes from a block run at the same corner, which the model bench (`benches/model.py`)
 makes through signoff's header and netlists before it runs the model:
@@ -170,25 +193,39 @@ makes through signoff's header and netlists before it runs the model:
 | C | AC at 1 MHz from the output to the held summing node |
 | A0 and GBW | the op-amp's loop gain in place (`benches/opamp_gbw.sp`), A0 taken at 1 kHz |
 | hysteresis h and its centre | the comparator's slow triangle (`benches/comparator_hysteresis.sp`) |
-| loop delay | the comparator driven by a ramp at the integrator's slope at zero input, and the DAC's current against mod (`benches/model_delay.sp`) |
+| comparator delay | the comparator driven by ramps at 0.5 and 1.9 times the integrator's slope at zero input (`benches/model_delay.sp`), on each edge linear in the log of the slope between them and held beyond |
+| rest of the loop delay | from the DAC's current against mod in the same runs, then fitted until the model's period at zero input is the transistors' (whole modulator, extracted core) within 1e-5 |
 | offset Vos | the summing nodes' imbalance of the op-amp in the integrator at DC, times (1 + Ri/Rf) (`benches/model_offset.sp`) |
 | noise density en | the integrator's input-referred noise over 20 Hz to 4 kHz (`benches/noise.sp`), as a white density of the same power in band |
 
 The bench then runs the model and the whole modulator on transistors (extracted core) at -50%,
-zero and +50% of full scale, and compares their duty cycles. It scores SNDR from 256 codes of a
-1 kHz tone at -1 dBFS, after eight codes of lead-in, with a Blackman-Harris window, the signal
-within five bins of the tone and noise and distortion from 20 Hz to 4 kHz. `make model
-CORNER=...` runs the same bench at one corner. `tests/test_model.py` checks the model's period and
-duty against an ideal modulator's.
+zero and +50% of full scale, and compares their duty cycles, and their frequencies at -50% and
++50% (the frequency at zero input is fitted, so it is not compared). It scores SNDR from one
+record of 1024 codes of a 992.1875 Hz tone (127 cycles, a prime number, in the record) at
+-1 dBFS, after eight codes of lead-in, with a Blackman-Harris window, the signal within five bins
+of the tone, and noise and distortion from 20 Hz to 4 kHz, where the in-band bins of the DC and
+signal lobes are counted at the mean density of the others. `make model CORNER=...` runs the same
+bench at one corner. `tests/test_model.py` checks the model's period and duty against an ideal
+modulator's, and its waveform input against its closed-form tone.
 
-`make sndr-sweep` fits the model at tt_1v20_27c and at ss_1v14_0c, the corner with the lowest SNDR
-in the model bench, and runs 1024 codes (1920 at 50 Hz) at each point, from -60 to 0 dBFS at 1 kHz
-and from 50 Hz to 3.9 kHz at -1 dBFS. `doc/sndr_sweep.csv` holds every point and names the commit
-whose sources it ran. Every point of the run of commit d7d8a7d worked. At -1 dBFS and 1 kHz
-the 1024-code spectra read 64.11 dB at tt_1v20_27c and 64.13 dB at ss_1v14_0c. SNDR falls above
-2 kHz, as the first-order alignment correction takes its slope from the neighbouring codes: 61.24
-and 59.82 dB at 2 kHz, 47.19 and 45.70 dB at 3 kHz and 40.19 and 37.76 dB at 3.9 kHz. At 0 dBFS the
-peaks reach full scale and SNDR drops to 46.44 and 45.06 dB, with no OVER code.
+The tone bench fits the model at tt_1v20_27c in the same way, runs it on the bench's own input
+(the tone and the same noise samples, the model's own noise off) and compares the 20 codes with
+the transistors' code by code. The row's limit, 3.4 LSB rms, is what the clock quantization of
+two decoders gives at a 3.5 MHz limit cycle once in a hundred records (design notes, "Tone codes
+against the transistors"). The transistor tone reads below the model's because of that
+quantization, which 20 codes do not average, and not because of an effect that the model misses
+(design notes, "Transistor tone below the model's").
+
+`make sndr-sweep` fits the model at tt_1v20_27c and at ff_1v26_0c, the corner with the lowest SNDR
+in the model bench, and runs 1024 codes (2048 at 50 Hz) at each point, from -60 to 0 dBFS near
+1 kHz and from 50 Hz to 3.9 kHz at -1 dBFS, each tone at the prime number of cycles in its record
+nearest its nominal frequency, scored as the model bench scores its record. `doc/sndr_sweep.csv`
+holds every point, its exact frequency and the commit whose sources it ran (af8855d). Every point
+worked. At -1 dBFS and 992.1875 Hz it read 64.62 dB at tt_1v20_27c and 63.02 dB at ff_1v26_0c, the
+model bench's own records. SNDR falls above 2 kHz, as the first-order alignment correction takes
+its slope from the neighbouring codes: 59.68 and 60.57 dB at 2008 Hz, 47.60 and 50.26 dB at
+2992 Hz and 39.84 and 41.43 dB at 3898 Hz. At 0 dBFS the peaks reach full scale and SNDR drops to
+49.44 and 52.28 dB, with no OVER code.
 
 ## Decoder
 
@@ -241,6 +278,7 @@ mirrored about the centre line under the a and b tracks.
     make mc SEED=7                # the 30 mismatch samples of the offset bench with another seed
     make model CORNER=ss_1v14_0c  # block runs, fit and model at one corner (the model bench)
     make sndr-sweep               # long model spectra over amplitude and frequency, into doc/sndr_sweep.csv
+    make convert INPUT=rec.wav    # a WAV record through the fitted model and the decoder RTL, into build/convert
     make flow                     # the decoder through the OpenROAD flow, in build/flow
     make layout                   # GDS of the drawn blocks under build/layout (never committed)
     make drc                      # signoff's DRC of each drawn block (also lvs and pex)
@@ -277,25 +315,15 @@ that is not a readable WAV, has no samples, or has more than one channel and no 
 before the fit with a message and a non-zero exit, and nothing is written.
 
 The record is split into `JOBS` pieces (4, and at most the cores that `nproc` gives) that run side
-by side, because the decoder's 256 MHz clock costs about 1.4 CPU s a simulated ms (6.7 s for a
-4.8 ms run of the model bench, on a lightly loaded machine). Each piece is a
-run of its own, with reset released at 1 us and four lead-in frames of the record (or of its held
-first sample) before its first kept frame. The record's time is shifted in each piece by a whole
-number of frames, so the piece's frame grid, which starts at its release, falls on the record's
-with the clock in the same phase. A code is placed on a frame by the time it leaves the decoder,
-just after the second tick from that frame's own, or one frame earlier for a code sent by a
-time-out. Each piece keeps the codes of its own frames and the pieces' codes are joined in order.
-The model's noise is seeded by `SEED` (7) in the first piece and by `SEED` plus its index in the
-others.
-
-The first piece gives exactly the codes of one long run. The others cannot, even without noise,
-because the limit cycle's phase never settles to the input (the loop shifted in time is still a
-solution), so a piece keeps the phase at which it started. Their codes differ from one run's as
-much as a change of seed moves them. For `tests/cases/convert/tone.wav` (1 kHz at −6 dBFS, 32
-codes) and the tests' parameters fitted at tt_1v20_27c, the second of two pieces differed from
-one run by up to 8 codes (3.05 rms) over its 16 codes, and one run with seed 8 differed from seed 7
-by up to 6 codes (2.59 rms) over all 32. With the noise off, the second piece still differed by up
-to 7 codes (2.94 rms). These are runs of `tools/convert.py`, real-number model.
+by side, because the decoder's 256 MHz clock costs about 1.4 CPU s a simulated ms in Icarus. Each
+piece is a run of its own, with reset released at 1 us and four lead-in frames before its first
+kept frame, shifted by whole frames so that its frame grid and clock phase fall on the record's.
+A code is placed on its frame by the time it leaves the decoder (one frame earlier for a code sent
+by a time-out), and the pieces' codes are joined in order. The model's noise is seeded by `SEED`
+(7) in the first piece and by `SEED` plus its index in the others. Only the first piece gives
+exactly the codes of one long run, because the limit cycle never forgets its phase; the others
+differ from it as a change of seed does (design notes, "A long record cannot be joined exactly
+from pieces").
 
 ## Tools
 
@@ -333,18 +361,19 @@ scipy, matplotlib, pytest and klayout, and every recipe runs with that venv firs
 
 ## CPU time
 
-The CI run quoted above (commit 7c1e95f, a clean clone, eight cores) took 2,952 s of wall time
-(49 minutes) inside `.ci/run`, and 21,576 s of user and 316 s of system CPU time, as `times`
+The CI run quoted above (commit 3b35ca1, a clean clone, eight cores) took 3,208 s of wall time
+(53 minutes) inside `.ci/run`, and 23,105 s of user and 341 s of system CPU time, as `times`
 reports them for everything that `.ci/run` waited for. That is within the 90 minutes of the
-budget. The model bench, the decoder's bench and its flow added to the run of commit 769eb0f
-(2,846 s of wall time and 20,963 s of user CPU time). In the run of 7c1e95f, with every core
-loaded, the decoder's flow ran for 322 s, decoder_tb for 60 s and the model bench for 95 to 129 s
-a corner, as the times of their run folders' first and last files give them; their CPU time was
-not measured.
-A second run on a clean clone of commit 1771d80, whose changes after 7c1e95f are the datasheet,
-its generator, tests and documents, printed the same text for every item of every configuration
-and took 3,129 s of wall time and 22,768 s of user and 337 s of system CPU time. The run before the comparator was resized (commit 33d802f) took 3,996 s and 25,836 s of
-user CPU time with fewer rows.
+budget, and above the 21,576 s of user CPU time of the run of commit 7c1e95f, which lacked the
+model's 1024-code record, its fit of the loop delay and the fit and model runs of the tone bench.
+With every core loaded, the model bench ran for 251 to 295 s a corner, the tone bench for 1,970 s,
+the decoder's flow for 316 s and decoder_tb for 57 s, as the times of their run folders' first
+and last files give them. In `signoff sim` runs at tt_1v20_27c, the model bench took 280 s of user
+CPU time (tree of commit 06609c7) against 145 s on commit 0002a69, and the tone bench 7,295 s
+with its fit and model runs against 6,898 s without them (both with other runs on the machine).
+The run of commit 7c1e95f took 2,952 s of wall time, and a second run of the same figures (commit
+1771d80) 3,129 s with 22,768 s of user CPU time, so the wall time of a run on this machine varies
+by about 6%.
 
 The decoder runs inside the transistor runs, so its cost was measured before the long benches
 were written (commit 10dc036, schematic core, while a CI run loaded all eight cores): a 20 us slice
