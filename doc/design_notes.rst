@@ -326,8 +326,8 @@ Comparator delay against the integrator's slope
    1.5692 against 1.5754 MHz at +50% at tt_1v20_27c, 0.81% at -50% at ss_1v14_0c, in a
    ``signoff sim`` of the model bench at every corner on the tree of commit 6b528e6). An input
    makes one slope of the integrator's output steeper and the other shallower, and the comparator
-   is faster at a steeper slope. Its delay block run at tt_1v20_27c, repeated at other slopes,
-   gave 29.2, 25.67, 23.52 and 22.35 ns on a rising edge at 0.5, 1, 1.5 and 1.89 times the slope
+   is faster at a steeper slope. Its delay block run at tt_1v20_27c (the deck of that
+   ``signoff sim``), repeated with only the slope changed, gave 29.2, 25.67, 23.52 and 22.35 ns on a rising edge at 0.5, 1, 1.5 and 1.89 times the slope
    at zero input, and about 0.7 ns less on a falling edge. Each edge's delay is weighted by the
    ratio of the two slopes in the period, so these delays predict the transistors' frequency
    0.78% above a fixed delay at -50% and 0.42% above at +50%, against 0.69% and 0.40% measured.
@@ -405,8 +405,10 @@ A long record cannot be joined exactly from pieces
    in time is still a solution. Two noiseless runs of the fitted model, one started 8 frames after
    the other, kept their edges about 15% of a period apart for 5 ms. A piece therefore gives codes
    that differ from one long run's as a change of seed does (up to 8 codes, 3.05 rms, over 16
-   codes of a 1 kHz tone at -6 dBFS, against 6 codes and 2.59 rms between seeds 7 and 8), and
-   only the first piece matches exactly.
+   codes of a 1 kHz tone at -6 dBFS, against 6 codes and 2.59 rms between seeds 7 and 8, in runs of
+   ``tools/convert.py`` on ``tests/cases/convert/tone.wav`` with the parameters of
+   ``tests/cases/decoder_tb_model.params``, real-number model), and only the first piece matches
+   exactly.
 
 Halved integrating capacitor in the model
    With the planted fault's patch applied to a copy of commit bc175da, the model bench at

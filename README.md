@@ -315,7 +315,8 @@ that is not a readable WAV, has no samples, or has more than one channel and no 
 before the fit with a message and a non-zero exit, and nothing is written.
 
 The record is split into `JOBS` pieces (4, and at most the cores that `nproc` gives) that run side
-by side, because the decoder's 256 MHz clock costs about 1.4 CPU s a simulated ms in Icarus. Each
+by side, because the decoder's 256 MHz clock costs about 1.4 CPU s a simulated ms in Icarus (6.7 s
+for a 4.8 ms run of the model with the decoder, timed while `tools/convert.py` was written). Each
 piece is a run of its own, with reset released at 1 us and four lead-in frames before its first
 kept frame, shifted by whole frames so that its frame grid and clock phase fall on the record's.
 A code is placed on its frame by the time it leaves the decoder (one frame earlier for a code sent
