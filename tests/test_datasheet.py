@@ -20,9 +20,11 @@ from tools.datasheet import (
     performance,
     performance_table,
     plot_sweep,
+    power_section,
     read_sweep,
     read_values,
     source_of,
+    supply_power,
     sweep_series,
     tone_codes,
 )
@@ -447,3 +449,57 @@ def test_amplitude_sweep_at_one_tone(tmp_path):
     _, points = read_sweep(path)
     with pytest.raises(DatasheetError, match="ran at 2 tones"):
         amplitude_tone(points)
+
+
+POWER_CONFIGS = [
+    {"name": "cowrie", "rows": [{"name": "limit_cycle_frequency", "figure": "limit_cycle.freq_mhz"},
+                                {"name": "analog_power", "figure": "limit_cycle.power_uw", "max": 120,
+                                 "corners": ["tt_1v20_27c"]}],
+     "corners": [{"name": "tt_1v20_27c"}, {"name": "ff_1v26_85c"}]},
+    {"name": "crossings", "rows": [{"name": "limit_cycle_frequency", "figure": "limit_cycle.freq_mhz"}],
+     "corners": [{"name": "ff_bcs_1v14_85c"}]},
+]
+
+
+@pytest.fixture
+def power_run(tmp_path):
+    for config, corner, power in [("cowrie", "tt_1v20_27c", "86.826"), ("cowrie", "ff_1v26_85c", "142.310"),
+                                  ("crossings", "ff_bcs_1v14_85c", "119.500")]:
+        folder = tmp_path / config / "spec" / "limit_cycle" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"reruns = 0\nfreq_mhz = 2.0886\npower_uw = {power}\nduty_zero = 0.50010\n")
+    (tmp_path / "cowrie" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nlimit_cycle_frequency,tt_1v20_27c,2.0886,MHz,schematic\n"
+        "limit_cycle_frequency,ff_1v26_85c,2.9042,MHz,schematic\nanalog_power,tt_1v20_27c,86.826,uW,schematic\n")
+    (tmp_path / "crossings" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nlimit_cycle_frequency,ff_bcs_1v14_85c,2.9251,MHz,schematic\n")
+    return tmp_path
+
+
+def test_power_at_every_corner_beside_the_typical_row(power_run):
+    powers = supply_power(power_run, POWER_CONFIGS)
+    assert powers == [("cowrie", "tt_1v20_27c", 86.826), ("cowrie", "ff_1v26_85c", 142.31),
+                      ("crossings", "ff_bcs_1v14_85c", 119.5)]
+    lines = power_section(powers, POWER_CONFIGS)
+    assert lines[0].startswith("The analog power row (`analog_power`) is judged at tt_1v20_27c only")
+    assert lines[0].endswith("It exceeds 120 uW at ff_1v26_85c.")
+    assert "| ff_1v26_85c | cowrie | 142.31 uW | above |" in lines
+    assert "| ff_bcs_1v14_85c | crossings | 119.5 uW | within |" in lines
+    assert power_section([], POWER_CONFIGS)[0].endswith("the VDDA power at the other corners is not given.")
+
+
+def test_power_row_must_match_the_bench_log(power_run):
+    values = power_run / "cowrie" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("analog_power,tt_1v20_27c,86.826", "analog_power,tt_1v20_27c,86.9"))
+    with pytest.raises(DatasheetError, match="analog_power reads 86.9 uW"):
+        supply_power(power_run, POWER_CONFIGS)
+
+
+def test_power_needs_a_log_where_the_bench_ran(power_run):
+    shutil.rmtree(power_run / "cowrie" / "spec" / "limit_cycle" / "ff_1v26_85c")
+    with pytest.raises(DatasheetError, match="measured at ff_1v26_85c, and no bench log"):
+        supply_power(power_run, POWER_CONFIGS)
+    log = power_run / "crossings" / "spec" / "limit_cycle" / "ff_bcs_1v14_85c" / "command.log"
+    log.write_text("freq_mhz = 2.9251\n")
+    with pytest.raises(DatasheetError, match="no power_uw"):
+        supply_power(power_run, POWER_CONFIGS[1:])

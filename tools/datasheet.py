@@ -146,6 +146,8 @@ DECODER_FIGURES = {
     "power_slow_uw": ("power at 256 MHz, slow corner", "uW"),
     "power_fast_uw": ("power at 256 MHz, fast corner", "uW"),
 }
+POWER_ROW = "analog_power"
+POWER_FIGURE = "power_uw"
 DECODER_CORNERS = ("The flow's two corners are the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) "
                    "Liberty. Power is the flow's own report_power with OpenSTA's default activity, as no "
                    "simulation activity is read: every input toggles 0.1 times a clock period at a duty of "
@@ -565,6 +567,61 @@ def model_logs(run, config):
     return found
 
 
+def supply_power(run, configs):
+    """(configuration, corner, uW) of the VDDA power that the limit_cycle bench printed at each corner where it ran.
+
+    The analog power row is judged at one corner, so its value there must be the bench's own printed figure."""
+    found = []
+    for config in configs:
+        needed = measured_corners(run, config, "limit_cycle")
+        for corner in config["corners"]:
+            folder = Path(run) / config["name"] / "spec" / "limit_cycle" / corner["name"]
+            if not folder.is_dir():
+                if corner["name"] in needed:
+                    raise DatasheetError(f"limit_cycle rows were measured at {corner['name']}, and no bench log is there")
+                continue
+            figures = read_figures(folder / "command.log", [POWER_FIGURE])
+            if POWER_FIGURE not in figures:
+                raise DatasheetError(f"{folder / 'command.log'}: no {POWER_FIGURE}")
+            found.append((config["name"], corner["name"], float(figures[POWER_FIGURE])))
+
+        path = Path(run) / config["name"] / "spec" / "values.csv"
+        if not path.is_file():
+            continue
+        printed = {corner: value for name, corner, value in found if name == config["name"]}
+        for value in read_values(path):
+            if value["row"] != POWER_ROW:
+                continue
+            if value["where"] not in printed:
+                raise DatasheetError(f"{path}: {POWER_ROW} at {value['where']}, where limit_cycle left no log")
+            if abs(value["value"] - printed[value["where"]]) > 1e-6 * abs(value["value"]):
+                raise DatasheetError(f"{path}: {POWER_ROW} reads {value['value']:g} uW at {value['where']}, and the "
+                                     f"bench's log {printed[value['where']]:g} uW")
+    return found
+
+
+def power_section(powers, configs):
+    """The VDDA power at every corner beside the analog power row, which is judged at typical only."""
+    row = next((row for config in configs for row in config["rows"] if row["name"] == POWER_ROW), None)
+    if row is None or "max" not in row or not row.get("corners"):
+        raise DatasheetError(f"no configuration has the row {POWER_ROW} with a maximum and its corners")
+    limit = row["max"]
+    judged = _words(row["corners"])
+    if not powers:
+        return [f"The analog power row (`{POWER_ROW}`) is judged at {judged} only, as the specification sets it. "
+                "The limit_cycle bench is not in this run, so the VDDA power at the other corners is not given.", ""]
+    above = [corner for _, corner, power in powers if power > limit]
+    lines = [f"The analog power row (`{POWER_ROW}`) is judged at {judged} only, as the specification sets it. The "
+             "same bench (limit_cycle, zero input, the mean VDDA power over whole limit-cycle periods) read the "
+             "power below at every corner where it ran in this run, with the op-amp and the comparator extracted. "
+             + (f"It exceeds {limit:g} uW at {_words(above)}." if above else f"It is within {limit:g} uW at every one."),
+             ""]
+    lines += _table(["corner", "configuration", "VDDA power", f"against {limit:g} uW"],
+                    [[corner, name, f"{power:.5g} uW", "above" if power > limit else "within"]
+                     for name, corner, power in powers])
+    return lines + [""]
+
+
 def decoder_figures(run):
     folder = Path(run) / "cowrie" / "spec" / "decoder_flow"
     runs = sorted(path for path in folder.glob("*") if path.is_dir())
@@ -795,7 +852,7 @@ def render(context):
     lines = ["# cowrie datasheet", ""]
     lines += context["notice"] + [""]
     lines += DESCRIPTION + [""]
-    lines += ["## Pins", ""] + _table(["pin", "direction", "value", "use"], PINS) + [""]
+    lines += ["## Pins", ""] + _table(["pin", "direction", "value", "use"], PINS) + ["", PIN_NOTE, ""]
 
     lines += ["## Operating conditions", "", CONDITIONS, ""]
     lines += _table(["corner", "transistors", "resistors and capacitors", "supply", "temperature", "configuration"],
@@ -808,6 +865,8 @@ def render(context):
         if not result.present:
             lines += [f"Configuration {result.name} is not in this run.", ""]
         lines += performance_table(result) + [""]
+        if result.name == "cowrie":
+            lines += context["power"]
     lines += ["### Sources", "", "The source column names the netlists that each figure comes from.", ""]
     lines += _table(["source", "netlists"], [[label, SOURCE_TEXT[label]] for label in SOURCE_TEXT]) + [""]
 
@@ -837,7 +896,9 @@ DESCRIPTION = [
 PINS = [
     ["VDDA, VSSA", "supply", "1.14 to 1.26 V", "analog supply, the only supply whose power is specified"],
     ["VINP, VINN", "input", "±300 mV differential around 0.35 V", "connects straight to the input resistors, so a source resistance adds to them"],
-    ["VREFP, VREFN", "input", "0.50 V and 0.20 V", "their difference sets full scale, and each carries a nearly constant 0.15 V/R"],
+    ["VREFP", "input", "0.50 V", "sets full scale with VREFN, and carries about 0.45 V/R into the channel: 0.15 V/R into "
+     "a feedback resistor and 0.3 V/R into the bias cell's replica resistor"],
+    ["VREFN", "input", "0.20 V", "carries about 0.15 V/R out of the channel, from a feedback resistor"],
     ["VCM", "input", "0.35 V", "input common mode and the target of the op-amp's output common mode"],
     ["CLK", "input", "256 MHz", "decoder clock, never an analog node"],
     ["RST_N", "input", "active low", "asserted asynchronously, released synchronously"],
@@ -847,9 +908,15 @@ PINS = [
      "and the partial window after it"],
 ]
 
+PIN_NOTE = ("R is the value of each input and feedback resistor (200 kOhm nominal). Both reference pins also "
+            "carry the DAC's switching charge at each edge of mod. A source resistance on either pin lowers the "
+            "reference difference by its current times that resistance, which is a gain error.")
+
 CONDITIONS = ("The channel is specified from 1.14 to 1.26 V and from 0 to 85 C, with untrimmed offset. "
-              "The rows below are judged at the five corners of the specification, and the short benches "
-              "also at three crossings where the transistors and the passives are skewed apart.")
+              "The rows below are judged at the five corners of the specification, except the offset and analog "
+              "power rows, which are judged at tt_1v20_27c only, as the specification sets them, and the two rows "
+              "of the transistor tone, whose record is too long to run at every corner. The short benches are "
+              "also run at three crossings where the transistors and the passives are skewed apart.")
 
 PERFORMANCE = ("Each row below is read from the tables that signoff wrote in the run, with its limit, its worst "
                "figure and where that figure was found. The status is the one signoff gave. signoff adds \"on "
@@ -1049,6 +1116,7 @@ def gather(run, sweep, partial):
         "model": model,
         "model_corners": [corner["name"] for corner in cowrie["corners"]],
         "decoder": decoder_figures(run) if present else None,
+        "power": supply_power(run, [config for config in configs if results[config["name"]].present]),
         "tone": tone_codes(run, cowrie, model) if present else None,
         "sweep": sweep_data, "sweep_path": sweep,
     }
@@ -1075,6 +1143,7 @@ def write(data, out):
         "corners": corner_rows(data["configs"]),
         "runs": [[name, result.date or "", result.verdict] for name, result in results.items()],
         "results": list(results.values()),
+        "power": power_section(data["power"], data["configs"]),
         "extra": extra_section(data),
         "curves": curve_section(data, out),
         "layout": layout_section(results, out),
