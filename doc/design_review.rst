@@ -466,3 +466,10 @@ over-range work that follows this landing, and stay open here.
      - CI CPU time in the README
      - open: 3,208 s of wall time and 23,105 s of user CPU time in the CI
        run of commit 3b35ca1
+   * - 40
+     - The documents read the typical-only power row as a worst case over corners (142.15 uW at
+       ff_1v26_85c) and gave VREFP a third of its current.
+     - moderate
+     - Typical only stated, every corner's power listed, VREFP given 0.45 V/R.
+     - datasheet power table
+     - met (CI run of commit 4df7bba)

@@ -35,11 +35,13 @@ VINN ---[R]----+ sum     |->| opamp, C  |----------->| comparator |------>| deco
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 3b35ca1, started on
-2026-12-22, with an empty HOME, in a folder whose name has capital letters. Every configuration
+Every figure below comes from one `.ci/run` on a clean clone of commit 4df7bba, started on
+2026-12-23, with an empty HOME, in a folder whose name has capital letters. Every configuration
 ended SIGNOFF PASS, and `signoff/pending` is empty. No run stopped, so no run was rerun (192 runner
 calls printed reruns = 0 or segment_reruns = 0). The datasheet (`doc/datasheet.md`) is generated
-from the same run.
+from the same run. Its sources differ from those of commit 3b35ca1 only in the datasheet's
+generator, and every figure of its datasheet equals the one that the CI run of commit 3b35ca1
+gave.
 
 The channel and tone runs carry the circuit's white input-referred noise, as silicon does and a
 transient run's devices do not: a seeded source of the lowest input-referred density that a
@@ -53,7 +55,9 @@ schematic", because it says "extracted" only when every cell in the bench is dra
 column below says which. Margin is the distance from the worst figure to the limit, in the row's
 unit. A worst value is the worst over the corners, or over the samples, that the row names.
 
-Rows of the specification (`signoff/cowrie.toml`, five corners):
+Rows of the specification (`signoff/cowrie.toml`), at its five corners except the offset and
+analog power rows, which are judged at tt_1v20_27c only, as the specification sets them, and the
+transistor tone, whose record is too long for every corner:
 
 | row | limit | worst | at | margin | source |
 |---|---|---|---|---|---|
@@ -63,7 +67,7 @@ Rows of the specification (`signoff/cowrie.toml`, five corners):
 | input noise, 20 Hz to 4 kHz | at most 40 uVrms | 25.65 uVrms | ss_1v14_85c | 14.4 uVrms | extracted core, .noise estimate |
 | differential phase margin | at least 55 degrees | 69.88 | ff_1v26_85c | 14.9 | extracted core |
 | CMFB phase margin | at least 55 degrees | 65.64 | ff_1v26_85c | 10.6 | extracted core |
-| analog power | at most 120 uW | 86.83 uW | tt_1v20_27c | 33.2 uW | extracted core |
+| analog power, typical only | at most 120 uW | 86.83 uW | tt_1v20_27c | 33.2 uW | extracted core |
 | start-up oscillation | 1.5 to 3.5 MHz | 1.6705 and 2.9042 MHz | ss_1v14_85c and ff_1v26_85c | 0.171 and 0.596 MHz | extracted core |
 | start-up bias | at least 0.5 uA | 3.686 uA | ss_1v14_0c | 3.19 uA | extracted core |
 | channel code INL | at most 0.2% FS | 0.0435% | tt_1v20_27c | 0.1565% | extracted core, with the noise floor |
@@ -77,6 +81,13 @@ Rows of the specification (`signoff/cowrie.toml`, five corners):
 | decoder setup slack at 256 MHz, 5% derate | at least 0 ns | 0.3 ns | slow Liberty | 0.3 ns | routed decoder (OpenROAD) |
 | decoder hold slack, 5% derate | at least 0 ns | 0.1164 ns | fast Liberty | 0.1164 ns | routed decoder (OpenROAD) |
 | decoder detailed-route violations | at most 0 | 0 | | | routed decoder (OpenROAD) |
+
+The analog power row is judged at tt_1v20_27c only, as the specification sets it. The limit-cycle
+bench measures the VDDA power in the same way at every corner (zero input, the mean over whole
+limit-cycle periods, extracted core), and it read 59.21 uW at ss_1v14_0c, 80.97 uW at ss_1v14_85c,
+106.82 uW at ff_1v26_0c and 142.15 uW at ff_1v26_85c. The power exceeds 120 uW at ff_1v26_85c. At
+the crossings it read 113.60 uW at ss_bcs_1v14_85c, 76.19 uW at ff_wcs_1v26_0c and 122.22 uW at
+ff_bcs_1v14_85c, also above 120 uW.
 
 The SNDR row is one record of 1024 codes of a 992.1875 Hz tone (127 cycles) a corner, with the
 excluded bins counted at the mean noise density, from a model whose loop delay is fitted to the
@@ -362,19 +373,23 @@ scipy, matplotlib, pytest and klayout, and every recipe runs with that venv firs
 
 ## CPU time
 
-The CI run quoted above (commit 3b35ca1, a clean clone, eight cores) took 3,208 s of wall time
-(53 minutes) inside `.ci/run`, and 23,105 s of user and 341 s of system CPU time, as `times`
-reports them for everything that `.ci/run` waited for. That is within the 90 minutes of the
-budget, and above the 21,576 s of user CPU time of the run of commit 7c1e95f, which lacked the
-model's 1024-code record, its fit of the loop delay and the fit and model runs of the tone bench.
-With every core loaded, the model bench ran for 251 to 295 s a corner, the tone bench for 1,970 s,
-the decoder's flow for 316 s and decoder_tb for 57 s, as the times of their run folders' first
-and last files give them. In `signoff sim` runs at tt_1v20_27c, the model bench took 280 s of user
-CPU time (tree of commit 06609c7) against 145 s on commit 0002a69, and the tone bench 7,295 s
-with its fit and model runs against 6,898 s without them (both with other runs on the machine).
-The run of commit 7c1e95f took 2,952 s of wall time, and a second run of the same figures (commit
-1771d80) 3,129 s with 22,768 s of user CPU time, so the wall time of a run on this machine varies
-by about 6%.
+The CI run quoted above (commit 4df7bba, a clean clone, eight cores of an Intel Xeon at 2.0 GHz)
+took 6,311 s of wall time (105 minutes) inside `.ci/run`, and 46,093 s of user and 476 s of system
+CPU time, as `times` reports them for everything that `.ci/run` waited for. That is over the 90
+minutes of the budget. The CI run of commit 3b35ca1, with the same benches and the same figures on
+the machine of that landing, took 3,208 s of wall time (53 minutes) and 23,105 s of user and 341 s
+of system CPU time, so the same work cost twice the CPU time on this machine. That run was above the
+21,576 s of user CPU time of the run of commit 7c1e95f, which lacked the model's 1024-code record,
+its fit of the loop delay and the fit and model runs of the tone bench. With every core loaded, the
+model bench ran for 581 to 712 s a corner, the tone bench for 3,852 s, the decoder's flow for 691 s
+and decoder_tb for 133 s in the run of commit 4df7bba (251 to 295 s, 1,970 s, 316 s and 57 s in that
+of commit 3b35ca1), as the times of their run folders' first and last files give them. On the
+machine of the earlier landings, `signoff sim` runs at tt_1v20_27c of the model bench took 280 s of
+user CPU time (tree of commit 06609c7) against 145 s on commit 0002a69, and of the tone bench 7,295
+s with its fit and model runs against 6,898 s without them (both with other runs on the machine).
+There the run of commit 7c1e95f took 2,952 s of wall time, and a second run of the same figures
+(commit 1771d80) 3,129 s with 22,768 s of user CPU time, so the wall time of a run on one machine
+varies by about 6%.
 
 The decoder runs inside the transistor runs, so its cost was measured before the long benches
 were written (commit 10dc036, schematic core, while a CI run loaded all eight cores): a 20 us slice
