@@ -553,18 +553,22 @@ def dc_steps_curves(run, configs):
     return curves
 
 
-def model_logs(run, config):
-    """The model bench's printed figures at each corner where it ran."""
-    names = [*MODEL_FIGURES, *FIT_NAMES]
+def bench_logs(run, config, bench, names):
+    """The named figures that a bench printed at each corner where it ran; a corner of its rows without a log fails."""
     found = {}
     for corner in config["corners"]:
-        folder = Path(run) / config["name"] / "spec" / "model" / corner["name"]
+        folder = Path(run) / config["name"] / "spec" / bench / corner["name"]
         if folder.is_dir():
             found[corner["name"]] = read_figures(folder / "command.log", names)
-    needed = measured_corners(run, config, "model")
+    needed = measured_corners(run, config, bench)
     if missing := [corner for corner in needed if corner not in found]:
-        raise DatasheetError(f"model rows were measured at {', '.join(missing)}, and no bench log is there")
+        raise DatasheetError(f"{bench} rows were measured at {', '.join(missing)}, and no bench log is there")
     return found
+
+
+def model_logs(run, config):
+    """The model bench's printed figures at each corner where it ran."""
+    return bench_logs(run, config, "model", [*MODEL_FIGURES, *FIT_NAMES])
 
 
 def supply_power(run, configs):
@@ -573,28 +577,18 @@ def supply_power(run, configs):
     The analog power row is judged at one corner, so its value there must be the bench's own printed figure."""
     found = []
     for config in configs:
-        needed = measured_corners(run, config, "limit_cycle")
-        for corner in config["corners"]:
-            folder = Path(run) / config["name"] / "spec" / "limit_cycle" / corner["name"]
-            if not folder.is_dir():
-                if corner["name"] in needed:
-                    raise DatasheetError(f"limit_cycle rows were measured at {corner['name']}, and no bench log is there")
-                continue
-            figures = read_figures(folder / "command.log", [POWER_FIGURE])
+        printed = {}
+        for corner, figures in bench_logs(run, config, "limit_cycle", [POWER_FIGURE]).items():
             if POWER_FIGURE not in figures:
-                raise DatasheetError(f"{folder / 'command.log'}: no {POWER_FIGURE}")
-            found.append((config["name"], corner["name"], float(figures[POWER_FIGURE])))
+                raise DatasheetError(f"{Path(run) / config['name'] / 'spec' / 'limit_cycle' / corner / 'command.log'}: "
+                                     f"no {POWER_FIGURE}")
+            printed[corner] = float(figures[POWER_FIGURE])
+            found.append((config["name"], corner, printed[corner]))
 
+        # a corner of the row has a log, because bench_logs checks every corner where the bench's rows were measured
         path = Path(run) / config["name"] / "spec" / "values.csv"
-        if not path.is_file():
-            continue
-        printed = {corner: value for name, corner, value in found if name == config["name"]}
-        for value in read_values(path):
-            if value["row"] != POWER_ROW:
-                continue
-            if value["where"] not in printed:
-                raise DatasheetError(f"{path}: {POWER_ROW} at {value['where']}, where limit_cycle left no log")
-            if abs(value["value"] - printed[value["where"]]) > 1e-6 * abs(value["value"]):
+        for value in read_values(path) if path.is_file() else []:
+            if value["row"] == POWER_ROW and abs(value["value"] - printed[value["where"]]) > 1e-6 * abs(value["value"]):
                 raise DatasheetError(f"{path}: {POWER_ROW} reads {value['value']:g} uW at {value['where']}, and the "
                                      f"bench's log {printed[value['where']]:g} uW")
     return found
