@@ -472,4 +472,4 @@ over-range work that follows this landing, and stay open here.
      - moderate
      - Typical only stated, every corner's power listed, VREFP given 0.45 V/R.
      - datasheet power table
-     - met (CI run of commit 4df7bba)
+     - met (CI run of commit 0537c1e)

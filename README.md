@@ -35,13 +35,14 @@ VINN ---[R]----+ sum     |->| opamp, C  |----------->| comparator |------>| deco
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 4df7bba, started on
-2026-12-23, with an empty HOME, in a folder whose name has capital letters. Every configuration
-ended SIGNOFF PASS, and `signoff/pending` is empty. No run stopped, so no run was rerun (192 runner
+Every figure below comes from one `.ci/run` on a clean clone of commit 0537c1e, started on
+2026-12-23, with an empty HOME, in a folder whose name has capital letters and with the shared
+lock beside it, so that signoff's lock check compared the limits. Every configuration ended
+SIGNOFF PASS, and `signoff/pending` is empty. No run stopped, so no run was rerun (192 runner
 calls printed reruns = 0 or segment_reruns = 0). The datasheet (`doc/datasheet.md`) is generated
 from the same run. Its sources differ from those of commit 3b35ca1 only in the datasheet's
-generator, and every figure of its datasheet equals the one that the CI run of commit 3b35ca1
-gave.
+generator, and every figure of its datasheet equals the one that the CI runs of commits 3b35ca1
+and 4df7bba gave.
 
 The channel and tone runs carry the circuit's white input-referred noise, as silicon does and a
 transient run's devices do not: a seeded source of the lowest input-referred density that a
@@ -373,20 +374,22 @@ scipy, matplotlib, pytest and klayout, and every recipe runs with that venv firs
 
 ## CPU time
 
-The CI run quoted above (commit 4df7bba, a clean clone, eight cores of an Intel Xeon at 2.0 GHz)
-took 6,311 s of wall time (105 minutes) inside `.ci/run`, and 46,093 s of user and 476 s of system
+The CI run quoted above (commit 0537c1e, a clean clone, eight cores of an Intel Xeon at 2.0 GHz)
+took 5,635 s of wall time (94 minutes) inside `.ci/run`, and 41,231 s of user and 449 s of system
 CPU time, as `times` reports them for everything that `.ci/run` waited for. That is over the 90
-minutes of the budget. The CI run of commit 3b35ca1, with the same benches and the same figures on
-the machine of that landing, took 3,208 s of wall time (53 minutes) and 23,105 s of user and 341 s
-of system CPU time, so the same work cost twice the CPU time on this machine. That run was above the
+minutes of the budget. The run of commit 4df7bba on the same machine, with the same benches and
+figures, took 6,311 s of wall time and 46,093 s of user CPU time, so a run here varies by about 12%.
+The CI run of commit 3b35ca1, with the same benches and the same figures on the machine of that
+landing, took 3,208 s of wall time (53 minutes) and 23,105 s of user and 341 s of system CPU time,
+so the same work cost 1.8 to 2 times the user CPU time on this machine. That run was above the
 21,576 s of user CPU time of the run of commit 7c1e95f, which lacked the model's 1024-code record,
 its fit of the loop delay and the fit and model runs of the tone bench. With every core loaded, the
-model bench ran for 581 to 712 s a corner, the tone bench for 3,852 s, the decoder's flow for 691 s
-and decoder_tb for 133 s in the run of commit 4df7bba (251 to 295 s, 1,970 s, 316 s and 57 s in that
+model bench ran for 433 to 546 s a corner, the tone bench for 3,571 s, the decoder's flow for 586 s
+and decoder_tb for 104 s in the run of commit 0537c1e (251 to 295 s, 1,970 s, 316 s and 57 s in that
 of commit 3b35ca1), as the times of their run folders' first and last files give them. On the
 machine of the earlier landings, `signoff sim` runs at tt_1v20_27c of the model bench took 280 s of
-user CPU time (tree of commit 06609c7) against 145 s on commit 0002a69, and of the tone bench 7,295
-s with its fit and model runs against 6,898 s without them (both with other runs on the machine).
+user CPU time (tree of commit 06609c7) against 145 s on commit 0002a69, and of the tone bench
+7,295 s with its fit and model runs against 6,898 s without them (both with other runs on the machine).
 There the run of commit 7c1e95f took 2,952 s of wall time, and a second run of the same figures
 (commit 1771d80) 3,129 s with 22,768 s of user CPU time, so the wall time of a run on one machine
 varies by about 6%.
